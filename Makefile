@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+PYTHON ?= python3
+
+CELLS := preamp soft_reset sample_hold inject col_mux pad_buffer bias
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists rtl channel test signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+rtl: $(BUILD)/rtl/sequencer.vvp
+
+# NETLISTS
+# xschem wants its own folder under HOME, and undo in memory when several run at once.
+$(BUILD)/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@! grep -Eq '\bnet[0-9]+\b' $@ || { echo "netlist of $* has an unnamed net"; grep -En '\bnet[0-9]+\b' $@; rm -f $@; exit 1; }
+
+include rtl/Makefile.inc
+
+# RUNS
+channel: all
+	signoff sim signoff/issapix.toml channel --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,261 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import post  # noqa: E402
+
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# LOG READING
+
+def test_reads_meas_and_echo_lines():
+    values = measure.read_values(CASES / "measure_log.txt", ["vhold", "pad_hit", "tiny"])
+    assert values == {"vhold": 0.9785, "pad_hit": 0.3912, "tiny": 1.5e-12}
+
+
+def test_missing_value_fails():
+    with pytest.raises(MeasureError, match="not printed: absent"):
+        measure.read_values(CASES / "measure_log.txt", ["vhold", "absent"])
+
+
+def test_garbled_value_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.read_values(CASES / "measure_log.txt", ["broken"])
+
+
+def test_conflicting_repeat_fails():
+    with pytest.raises(MeasureError, match="twice"):
+        measure.read_values(CASES / "measure_log.txt", ["twice"])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such log"):
+        measure.read_values(tmp_path / "run.log", ["vhold"])
+
+
+def test_reads_wrdata_columns():
+    columns = measure.read_columns(CASES / "wrdata_noise.txt")
+    assert list(columns) == ["frequency", "onoise_spectrum", "onoise.m.xpixel.xreset.xma.msky130_fd_pr__nfet_01v8"]
+    assert columns["frequency"][-1] == pytest.approx(1e9)
+
+
+def test_conflicting_wrdata_columns_fail(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("frequency frequency onoise_spectrum\n1 1 2\n3 4 5\n")
+    with pytest.raises(MeasureError, match="two different columns"):
+        measure.read_columns(path)
+
+
+def test_short_wrdata_row_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("frequency onoise_spectrum\n1 2\n3\n")
+    with pytest.raises(MeasureError, match="fields"):
+        measure.read_columns(path)
+
+
+# GAIN AND WORST CASES
+
+def test_gain_of_known_step():
+    # 600 e- is 96.13 aC, so 16.0 mV is 166.4 mV/fC
+    assert measure.gain_mv_per_fc(0.4160, 0.4000, 600) == pytest.approx(166.44, rel=1e-3)
+
+
+def test_gain_sign_follows_the_step():
+    assert measure.gain_mv_per_fc(0.4000, 0.4160, 600) < 0
+
+
+def test_min_signal_picks_smallest_in_either_order():
+    pedestal = [0.40, 0.40, 0.40, 0.40]
+    assert measure.min_signal_mv([0.416, 0.412, 0.418, 0.417], pedestal) == pytest.approx(12.0)
+    assert measure.min_signal_mv([0.418, 0.417, 0.416, 0.412], pedestal) == pytest.approx(12.0)
+
+
+def test_min_signal_needs_matching_columns():
+    with pytest.raises(MeasureError):
+        measure.min_signal_mv([0.41, 0.42], [0.40])
+
+
+def test_settle_error_picks_largest_in_either_order():
+    assert measure.settle_error_mv([0.4105, 0.4003], [0.4100, 0.4000]) == pytest.approx(0.5)
+    assert measure.settle_error_mv([0.4003, 0.4095], [0.4000, 0.4100]) == pytest.approx(0.5)
+
+
+def test_pedestal_shift_counts_both_signs():
+    assert measure.pedestal_shift_mv([0.9, 0.9], [0.903, 0.896]) == pytest.approx(4.0)
+    assert measure.pedestal_shift_mv([0.9, 0.9], [0.896, 0.903]) == pytest.approx(4.0)
+
+
+def test_inl_of_a_straight_line_is_zero():
+    charges = [0, 500, 1000, 1500, 2000, 2500, 3000]
+    levels = [0.4 + 2.7e-5 * q for q in charges]
+    assert measure.inl_pct(charges, levels) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_of_a_known_bow():
+    # one point 1 mV high on a 100 mV swing: residuals of a least-squares line, computed by hand
+    charges = [0, 1000, 2000]
+    levels = [0.0, 0.051, 0.1]
+    # fit: slope 5e-5, offset 1/3 mV, residuals -1/3, +2/3, -1/3 mV; swing 100 mV
+    assert measure.inl_pct(charges, levels) == pytest.approx(2 / 3, rel=1e-6)
+
+
+def test_inl_refuses_falling_output():
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.inl_pct([0, 1000, 2000], [0.1, 0.05, 0.0])
+
+
+def test_inl_refuses_unsorted_charges():
+    with pytest.raises(MeasureError, match="rise"):
+        measure.inl_pct([0, 2000, 1000], [0.0, 0.1, 0.05])
+
+
+def test_injected_column_in_either_order():
+    assert measure.injected_column([0.001, 0.016, -0.002, 0.0]) == 1
+    assert measure.injected_column([0.0, -0.002, 0.001, 0.016]) == 3
+
+
+def test_injected_column_refuses_a_tie():
+    with pytest.raises(MeasureError, match="equally"):
+        measure.injected_column([0.016, 0.016, 0.0, 0.0])
+
+
+def test_gain_mismatch_is_absolute():
+    assert measure.gain_mismatch_pct(150, 160) == pytest.approx(6.25)
+    assert measure.gain_mismatch_pct(170, 160) == pytest.approx(6.25)
+
+
+def test_settling_time_of_an_exponential():
+    # 100 mV step decaying with tau = 40 ns is within 1 mV after tau * ln(100) = 184.2 ns
+    time = np.linspace(0, 1e-6, 20001)
+    level = 0.9 + 0.1 * np.exp(-time / 40e-9)
+    assert measure.settling_time(time, level, 0.0, 1e-6, 1e-3) == pytest.approx(184.2e-9, rel=2e-3)
+
+
+def test_settling_time_counts_from_the_start_edge():
+    time = np.linspace(0, 1e-6, 20001)
+    level = np.where(time < 300e-9, 0.95, 0.9 + 0.05 * np.exp(-(time - 300e-9) / 40e-9))
+    # the waveform moves at 300 ns, so from a start at 100 ns it settles 200 ns later plus 40 ns * ln(50)
+    assert measure.settling_time(time, level, 100e-9, 1e-6, 1e-3) == pytest.approx(200e-9 + 156.5e-9, rel=2e-3)
+
+
+def test_settling_time_outside_the_waveform_fails():
+    with pytest.raises(MeasureError, match="outside"):
+        measure.settling_time([0, 1e-9, 2e-9], [0, 0, 0], 0, 5e-9, 1e-3)
+
+
+# NOISE
+
+def test_gate_weight_is_half_at_its_corner():
+    assert measure.gate_weight(0.5e6, 1e-6) == pytest.approx(0.5)
+    assert measure.gate_weight(5e6, 1e-6) == pytest.approx(100 / 101)
+
+
+def test_k_acq_adds_the_integration_pole():
+    tau = 80e-9
+    corner = 1 / (2 * math.pi * tau)
+    assert measure.k_acq_squared(corner, 1e-6, tau) == pytest.approx(0.5 * measure.gate_weight(corner, 1e-6))
+
+
+def test_enc_gated_of_white_noise_matches_closed_form():
+    # integral of S (2ft)^2 / (1 + (2ft)^2) from 0 to F is S (F - atan(2tF) / (2t))
+    density, t_acq, top, cf = 1e-14, 1e-6, 1e8, 5.6e-15
+    frequency = np.logspace(0, 8, 4001)
+    exact = math.sqrt(density * (top - math.atan(2 * t_acq * top) / (2 * t_acq))) * cf / measure.ELECTRON
+    assert measure.enc_gated(frequency, np.full(frequency.size, density), cf, t_acq) == pytest.approx(exact, rel=1e-3)
+
+
+def test_enc_frozen_of_a_lorentzian_is_kt_over_c():
+    # S0 / (1 + (f/fc)^2) integrates to S0 fc pi / 2; choose it to give 2nkT/C on 5.6 fF (about 48 e-)
+    cf, fc = 5.6e-15, 4e6
+    variance = 2 * 1.3 * measure.BOLTZMANN * 300.15 / cf
+    frequency = np.logspace(0, 13, 20001)
+    density = variance / (fc * math.pi / 2) / (1 + (frequency / fc) ** 2)
+    enc = measure.enc_frozen(frequency, density, cf)
+    assert enc == pytest.approx(math.sqrt(variance) * cf / measure.ELECTRON, rel=1e-3)
+    assert 45 < enc < 52
+
+
+def test_enc_leakage_of_10_pa_for_1_us():
+    assert measure.enc_leakage(10e-12, 1e-6) == pytest.approx(7.9, abs=0.05)
+
+
+def test_enc_hold_of_half_a_picofarad():
+    assert measure.enc_hold(0.5e-12, 27, 5.6e-15) == pytest.approx(3.19, abs=0.02)
+
+
+def test_feedback_capacitance_from_transimpedance():
+    cf = 5.6e-15
+    assert measure.feedback_capacitance(2e5, 1 / (2 * math.pi * 2e5 * cf)) == pytest.approx(cf)
+
+
+def test_negative_density_fails():
+    with pytest.raises(MeasureError, match="negative"):
+        measure.integrate([1, 2, 3], [1, -1, 1])
+
+
+def test_device_contributions_skip_components():
+    vectors = measure.read_columns(CASES / "wrdata_contributions.txt")
+    chosen, squared = measure.device_contributions(vectors, ".xreset.")
+    assert chosen == ["onoise.m.xpixel.xreset.xma.msky130_fd_pr__nfet_01v8"]
+    assert squared[0] == pytest.approx(4e-14)
+
+
+def test_device_contributions_need_a_match():
+    vectors = measure.read_columns(CASES / "wrdata_contributions.txt")
+    with pytest.raises(MeasureError, match="no noise generator"):
+        measure.device_contributions(vectors, ".xnothere.")
+
+
+# POST SCRIPTS ON SAMPLE LOGS
+
+def test_channel_post_on_a_sample_log():
+    figures = post.channel(CASES / "channel")
+    assert figures["min_signal_mv"] == pytest.approx(14.2)
+    assert figures["settle_error_mv"] == pytest.approx(0.8)
+
+
+def test_injection_post_on_a_sample_log():
+    figures = post.injection(CASES / "injection")
+    assert figures["injected_column"] == 2
+    # 2.65 fF at 36.27 mV is 600 e-, so equal steps give equal gains
+    assert figures["gain_mismatch_pct"] == pytest.approx(abs(15.0 / 16.0 - 1) * 100, rel=2e-3)
+
+
+def test_noise_post_splits_reset_and_acquisition(monkeypatch):
+    # flat spectra with cf chosen so that 1 mV rms is 10 e-: frozen 1e-12 V2/Hz over 1 MHz is 10 e-, the gated
+    # series term is 1e-12 V2/Hz times the mean gate weight (0.8 and 16/17) over 1 MHz
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    figures = post.noise(CASES / "noise")
+    assert figures["enc_reset_e"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["enc_series_e"] == pytest.approx(math.sqrt(0.5 * (0.8 + 16 / 17) * 1e-6) * 1e4, rel=1e-6)
+    assert figures["enc_leakage_e"] == pytest.approx(7.9003, rel=1e-4)
+    assert figures["enc_hold_e"] == pytest.approx(0.9104, rel=1e-3)
+    assert figures["enc_e"] == pytest.approx(15.821, rel=1e-3)
+
+
+def test_noise_post_needs_the_temperature(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
+        post.noise(CASES / "noise")
+
+
+def test_recovery_post_takes_the_final_level_before_the_edge(tmp_path):
+    # OUT settles as 40 ns exponential from a 50 mV step, then kicks 10 mV 2 ns before RST crosses its threshold
+    time = np.linspace(0, 1.2e-6, 12001)
+    level = 0.97 + 0.05 * np.exp(-time / 40e-9)
+    level[time > 0.998e-6] += 0.01
+    rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, level))
+    (tmp_path / "reset_out.txt").write_text(" time out0\n" + rows + "\n")
+    lines = [f"ped_{kind}{column} = 0.97" for kind in ("before", "after", "overload") for column in range(4)]
+    lines += ["t_rst_rise = 0", "t_rst_fall = 1e-6"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    # 40 ns * ln(50) = 156.5 ns
+    assert post.recovery(tmp_path)["reset_settle_ns"] == pytest.approx(156.5, rel=2e-3)

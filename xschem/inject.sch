@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -500 -300 0 0 {name=p1 lab=IN}
+C {ipin.sym} -500 -270 0 0 {name=p2 lab=VTP}
+C {ipin.sym} -500 -240 0 0 {name=p3 lab=TP_HI}
+C {iopin.sym} -500 -210 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -500 -180 0 0 {name=p5 lab=VSS}
+T {INJECTION CAPACITOR} -20 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=IN}
+C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=PLATE}
+T {minimum plate, 2.65 fF} 20 -310 0 0 0.2 0.2 {}
+T {PLATE SWITCHES} 380 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 0 {name=l3 lab=VTP}
+C {lab_pin.sym} 380 -300 0 0 {name=l4 lab=TP_HI}
+C {lab_pin.sym} 420 -270 0 0 {name=l5 lab=PLATE}
+C {lab_pin.sym} 420 -300 0 0 {name=l6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 0 {name=l7 lab=PLATE}
+C {lab_pin.sym} 380 -150 0 0 {name=l8 lab=TP_LO}
+C {lab_pin.sym} 420 -120 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 420 -150 0 0 {name=l10 lab=VSS}
+T {INVERTER} 380 -10 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l11 lab=TP_LO}
+C {lab_pin.sym} 380 100 0 0 {name=l12 lab=TP_HI}
+C {lab_pin.sym} 420 130 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 420 100 0 0 {name=l14 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 380 200 0 0 {name=l16 lab=TP_HI}
+C {lab_pin.sym} 420 230 0 0 {name=l17 lab=TP_LO}
+C {lab_pin.sym} 420 200 0 0 {name=l18 lab=VDD}
+C {capa.sym} 800 -300 0 0 {name=C2 m=1 value=0.5f}
+C {lab_pin.sym} 800 -330 0 0 {name=l19 lab=PLATE}
+C {lab_pin.sym} 800 -270 0 0 {name=l20 lab=VSS}
+T {wire} 820 -310 0 0 0.2 0.2 {}
