@@ -27,8 +27,13 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 include rtl/Makefile.inc
 
 # RUNS
+CHANNEL_RUN := $(BUILD)/signoff/issapix.sim.channel/spec/channel/tt
+
 channel: all
 	signoff sim signoff/issapix.toml channel --corner tt
+	@echo "Held and pad levels at tt (schematic):"
+	@grep -E '^(hold_hit|ped_pad|hit_pad)[0-9]' $(CHANNEL_RUN)/run.log
+	@cat $(CHANNEL_RUN)/post.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -33,7 +33,8 @@ Soft reset
 - An operating point taken with PRESET high has the loop open and left IN at 0.4 V for several frames. Benches
   start with RST high and PRESET low, which is what RST_N gives.
 - The plan's 150 ns clearing of a 3000 e- hit is not reached. The 100 ns preset is open loop, then comes the
-  10 nA slew and the linear tail, so 3000 e- settles to 1 mV in 270 to 390 ns. This is well inside the 1 us reset.
+  10 nA slew and the linear tail, so 3000 e- settles to 1 mV in 280 to 382 ns over the corners (recovery bench). This is well inside the 1 us
+  reset.
 
 Bias
 ----
@@ -51,7 +52,6 @@ Bias
 - The beta multiplier's resistor and mobility move its current the same way at each corner, so the pixels get
   2.3, 3.0 and 4.1 uA and the tails 7.5, 9.8 and 13.3 nA at ss, tt and ff. The pixel benches run with these
   currents.
-
 - The VCASP replica was first sized for a pfet cascode of L = 0.5, so with the cascode at L = 2 it left no room for
   the cascode's VSG and the pixel stuck with OUT near VSS. The replica is now an lvt pfet of W = 1.333, L = 2 at
   1 uA (the cascode's current density) under a res_high_po drop, which gives the input 0.20, 0.24 and 0.30 V of VSD
@@ -102,3 +102,8 @@ Benches and measurements
   which is the gated series term of the acquisition. The reset term now counts every generator but the
   preamplifier's, and the acquisition term every generator but the soft reset's. The bias lines are counted in
   both terms, which errs on the high side.
+- The noise bench first kept the pair on in acquisition by shifting its tail gate 0.25 V down with a controlled
+  source between the bias block and the pixel. That is an ideal part between two blocks, and a tail of a few pA
+  can fall below the 10 pA leakage that the pair must return. The bench now has a second pixel for the acquisition
+  configuration, whose tail gate sits on a tail-size diode fed with 50 pA, which puts the feedback pole near
+  20 kHz.

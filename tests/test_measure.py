@@ -220,6 +220,8 @@ def test_channel_post_on_a_sample_log():
     figures = post.channel(CASES / "channel")
     assert figures["min_signal_mv"] == pytest.approx(14.2)
     assert figures["settle_error_mv"] == pytest.approx(0.8)
+    # 14.2 mV for 600 e- (96.13 aC)
+    assert figures["gain_mv_per_fc"] == pytest.approx(147.7, rel=1e-3)
 
 
 def test_injection_post_on_a_sample_log():
