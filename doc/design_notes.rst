@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each failure met while building the channel is kept here with its cause and its fix, block by block. Figures are
-from schematic simulations of the block in question at the corner named, on the kit's models through signoff's
-runner.
+Each failure met while building the channel is kept here with its cause and its fix, block by block. Every figure
+is from the schematic. Figures that name a bench come from that bench in ``benches/`` run with ``signoff sim`` at
+the corner named. The others come from block decks run the same way while the block was designed, which are not
+kept in the repository.
 
 Preamplifier
 ------------
