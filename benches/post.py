@@ -22,10 +22,10 @@ def channel(folder):
     names = _names("ped_pad") + _names("hit_pad") + _names("early_pad") + ["electrons"]
     values = measure.read_values(folder / "run.log", names)
     hit = _columns(values, "hit_pad")
-    signal = measure.min_signal_mv(hit, _columns(values, "ped_pad"))
+    pedestal = _columns(values, "ped_pad")
     return {
-        "min_signal_mv": signal,
-        "gain_mv_per_fc": signal / measure.charge_fc(values["electrons"]),
+        "min_signal_mv": measure.min_signal_mv(hit, pedestal),
+        "gain_mv_per_fc": min(measure.gain_mv_per_fc(a, b, values["electrons"]) for a, b in zip(hit, pedestal)),
         "settle_error_mv": measure.settle_error_mv(_columns(values, "early_pad"), hit),
     }
 

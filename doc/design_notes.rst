@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each failure met while building the channel is kept here with its cause and its fix, block by block. Every figure
-is from the schematic. Figures that name a bench come from that bench in ``benches/`` run with ``signoff sim`` at
+is from the schematic unless it is called a hand estimate. Figures that name a bench come from that bench in ``benches/`` run with ``signoff sim`` at
 the corner named. The others come from block decks run the same way while the block was designed, which are not
 kept in the repository.
 
@@ -84,8 +84,8 @@ Sequencer
 - ngspice does not substitute the ``{vdd}`` parameter inside ``.control``, so thresholds there are taken from
   ``v(vdd)``.
 - PRECH falls and COL_EN rises on the same clock edge. The two 2 ns ramps cross within a few picoseconds, so the
-  bus and the precharge level see each other for about a nanosecond through two half-on gates. The estimated
-  disturbance of the hold is below 0.2 mV, and no break-before-make delay was added.
+  bus and the precharge level see each other for about a nanosecond through two half-on gates. A hand estimate
+  (not a simulation) puts the disturbance of the hold below 0.2 mV, so no break-before-make delay was added.
 
 Benches and measurements
 ------------------------

@@ -3,7 +3,7 @@ Design review of the channel plan
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand: headroom,
 range, stability and start-up at the worst corner with real loads, the sequencer's frames, and the CPU time of
-the longest run. The findings and their fixes are below. The last column names the bench or run that covers each
+the longest run. The figures in the table are those hand calculations, not simulations. The findings and their fixes are below. The last column names the bench or run that covers each
 one, or says that it is not built yet. No limit of the specification was eased by any fix.
 
 .. list-table::
