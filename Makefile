@@ -4,7 +4,8 @@ BUILD := build
 PYTHON ?= python3
 
 CELLS := preamp soft_reset sample_hold inject col_mux pad_buffer bias
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+PIXEL_CELLS := preamp soft_reset sample_hold inject
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/pixel_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl channel test signoff clean
@@ -23,6 +24,10 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@! grep -Eq '\bnet[0-9]+\b' $@ || { echo "netlist of $* has an unnamed net"; grep -En '\bnet[0-9]+\b' $@; rm -f $@; exit 1; }
+
+# The pixel core's schematic, for LVS and for simulation where it is not drawn, holds its leaves and no wire loads.
+$(BUILD)/netlist/pixel_core.spice: $(PIXEL_CELLS:%=$(BUILD)/netlist/%.spice) spice/pixel_core.spice
+	cat $^ > $@
 
 include rtl/Makefile.inc
 

@@ -2,6 +2,9 @@
 
 .include spice/sequencer_cosim.spice
 .include spice/pixel_core.spice
+.include build/netlist/bias.spice
+.include build/netlist/col_mux.spice
+.include build/netlist/pad_buffer.spice
 .include benches/single_pixel.spice
 .include benches/tester.spice
 

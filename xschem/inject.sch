@@ -36,7 +36,3 @@ C {lab_pin.sym} 420 170 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 380 200 0 0 {name=l16 lab=TP_HI}
 C {lab_pin.sym} 420 230 0 0 {name=l17 lab=TP_LO}
 C {lab_pin.sym} 420 200 0 0 {name=l18 lab=VDD}
-C {capa.sym} 800 -300 0 0 {name=C2 m=1 value=0.5f}
-C {lab_pin.sym} 800 -330 0 0 {name=l19 lab=PLATE}
-C {lab_pin.sym} 800 -270 0 0 {name=l20 lab=VSS}
-T {wire} 820 -310 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {iopin.sym} -400 -110 0 0 {name=p4 lab=VCASN}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=VCASP}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -400 10 0 0 {name=p8 lab=FB}
 T {INPUT AND CASCODES} -20 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=M1 L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l1 lab=VDD}
@@ -38,22 +39,9 @@ T {long L: high output resistance} 60 40 0 0 0.2 0.2 {}
 T {FEEDBACK CAPACITOR} 380 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -250 0 0 {name=C1 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -280 0 0 {name=l17 lab=IN}
-C {lab_pin.sym} 400 -220 0 0 {name=l18 lab=OUT}
-T {4.8 fF, bottom plate on OUT} 420 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 -220 0 0 {name=l18 lab=FB}
+T {4.8 fF, bottom plate on FB, tied to OUT above} 420 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -250 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 560 -280 0 0 {name=l25 lab=OUT}
 C {lab_pin.sym} 560 -220 0 0 {name=l26 lab=VSS}
 T {20 fF: margin against M2 source pole} 580 -260 0 0 0.2 0.2 {}
-T {WIRE LOADS} 380 -170 0 0 0.3 0.3 {}
-C {capa.sym} 400 -100 0 0 {name=C2 m=1 value=0.8f}
-C {lab_pin.sym} 400 -130 0 0 {name=l19 lab=IN}
-C {lab_pin.sym} 400 -70 0 0 {name=l20 lab=OUT}
-T {wire, Cf share} 420 -110 0 0 0.2 0.2 {}
-C {capa.sym} 560 -100 0 0 {name=C3 m=1 value=1f}
-C {lab_pin.sym} 560 -130 0 0 {name=l21 lab=IN}
-C {lab_pin.sym} 560 -70 0 0 {name=l22 lab=VSS}
-T {wire} 580 -110 0 0 0.2 0.2 {}
-C {capa.sym} 720 -100 0 0 {name=C4 m=1 value=2f}
-C {lab_pin.sym} 720 -130 0 0 {name=l23 lab=OUT}
-C {lab_pin.sym} 720 -70 0 0 {name=l24 lab=VSS}
-T {wire} 740 -110 0 0 0.2 0.2 {}

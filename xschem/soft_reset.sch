@@ -131,20 +131,3 @@ C {lab_pin.sym} 820 170 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 780 200 0 0 {name=l58 lab=PRESET}
 C {lab_pin.sym} 820 230 0 0 {name=l59 lab=PRESETB}
 C {lab_pin.sym} 820 200 0 0 {name=l60 lab=VDD}
-T {WIRE LOADS} 380 390 0 0 0.3 0.3 {}
-C {capa.sym} 400 500 0 0 {name=CW1 m=1 value=1f}
-C {lab_pin.sym} 400 470 0 0 {name=lw1p lab=Z}
-C {lab_pin.sym} 400 530 0 0 {name=lw1m lab=VSS}
-T {wire} 420 490 0 0 0.2 0.2 {}
-C {capa.sym} 560 500 0 0 {name=CW2 m=1 value=1f}
-C {lab_pin.sym} 560 470 0 0 {name=lw2p lab=MIR}
-C {lab_pin.sym} 560 530 0 0 {name=lw2m lab=VSS}
-T {wire} 580 490 0 0 0.2 0.2 {}
-C {capa.sym} 720 500 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 720 470 0 0 {name=lw3p lab=RSTB}
-C {lab_pin.sym} 720 530 0 0 {name=lw3m lab=VSS}
-T {wire} 740 490 0 0 0.2 0.2 {}
-C {capa.sym} 880 500 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 880 470 0 0 {name=lw4p lab=PRESETB}
-C {lab_pin.sym} 880 530 0 0 {name=lw4m lab=VSS}
-T {wire} 900 490 0 0 0.2 0.2 {}
