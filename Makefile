@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl channel test signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,8 @@ $(BUILD)/netlist/pixel_core.spice: $(PIXEL_CELLS:%=$(BUILD)/netlist/%.spice) spi
 	cat $^ > $@
 
 include rtl/Makefile.inc
+include crossings/Makefile.inc
+include layout/Makefile.inc
 
 # RUNS
 CHANNEL_RUN := $(BUILD)/signoff/issapix.sim.channel/spec/channel/tt
@@ -42,6 +44,7 @@ channel: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) capm-check
 	$(MAKE) signoff
 
 signoff: all

@@ -30,6 +30,7 @@ Cload pad 0 10p
 .option method=gear
 .save v(pad) v(xchannel.rst) v(xchannel.out0)
 .save v(xchannel.hold0) v(xchannel.hold1) v(xchannel.hold2) v(xchannel.hold3)
+.save v(xchannel.vg)
 
 .control
 set num_threads=1
@@ -41,6 +42,16 @@ foreach column 0 1 2 3
   meas tran ped_after{$column} find v(xchannel.hold{$column}) at=11.35u
   meas tran ped_overload{$column} find v(xchannel.hold{$column}) at=17.35u
 end
+
+* VG through the four presets of frame 3
+meas tran vg_start find v(xchannel.vg) at=9.3u
+meas tran vg_end find v(xchannel.vg) at=12.3u
+meas tran vg_high max v(xchannel.vg) from=9.3u to=12.3u
+meas tran vg_low min v(xchannel.vg) from=9.3u to=12.3u
+let vg_bump_mv = (vg_high - vg_low)*1e3
+let vg_residue_mv = abs(vg_end - vg_start)*1e3
+echo "vg_bump_mv = $&vg_bump_mv"
+echo "vg_residue_mv = $&vg_residue_mv"
 
 * reset of frame 3, after the 3000 e- hit
 meas tran t_rst_rise when v(xchannel.rst)=0.9 rise=1 td=9.2u

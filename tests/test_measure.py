@@ -72,10 +72,27 @@ def test_gain_sign_follows_the_step():
     assert measure.gain_mv_per_fc(0.4000, 0.4160, 600) < 0
 
 
+def test_min_signal_of_a_rising_staircase():
+    pedestal = [0.40, 0.40, 0.40, 0.40]
+    # signals 16, 30, 47 and 61 mV: the first column and steps of 14, 17 and 14 mV
+    assert measure.min_signal_mv([0.416, 0.430, 0.447, 0.461], pedestal) == pytest.approx(14.0)
+
+
 def test_min_signal_picks_smallest_in_either_order():
     pedestal = [0.40, 0.40, 0.40, 0.40]
-    assert measure.min_signal_mv([0.416, 0.412, 0.418, 0.417], pedestal) == pytest.approx(12.0)
-    assert measure.min_signal_mv([0.418, 0.417, 0.416, 0.412], pedestal) == pytest.approx(12.0)
+    assert measure.min_signal_mv([0.412, 0.428, 0.444, 0.460], pedestal) == pytest.approx(12.0)
+    assert measure.min_signal_mv([0.416, 0.432, 0.448, 0.460], pedestal) == pytest.approx(12.0)
+
+
+def test_min_signal_fails_crossed_columns():
+    pedestal = [0.40, 0.40, 0.40, 0.40]
+    # pixels 1 and 2 swapped on their way to the mux
+    assert measure.min_signal_mv([0.416, 0.448, 0.432, 0.464], pedestal) == pytest.approx(-16.0)
+
+
+def test_min_signal_fails_a_repeated_column():
+    pedestal = [0.40, 0.40, 0.40, 0.40]
+    assert measure.min_signal_mv([0.416, 0.416, 0.416, 0.416], pedestal) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_min_signal_needs_matching_columns():
@@ -151,6 +168,90 @@ def test_settling_time_outside_the_waveform_fails():
         measure.settling_time([0, 1e-9, 2e-9], [0, 0, 0], 0, 5e-9, 1e-3)
 
 
+def _startup_waveforms(time):
+    # a line settling with tau = 2 us and a current with tau = 1 us
+    line = 0.9 - 0.5 * np.exp(-time / 2e-6)
+    current = 1e-6 * (1 - np.exp(-time / 1e-6))
+    return line, current
+
+
+def test_settling_times_of_known_exponentials():
+    time = np.linspace(0, 60e-6, 60001)
+    line, current = _startup_waveforms(time)
+    times = measure.settling_times(
+        time, {"vg": line, "load": current}, 0.0, 60e-6, 10e-6, absolute={"vg": 10e-3}, relative={"load": 0.1}
+    )
+    # 0.5 V to 10 mV is tau * ln(50), and 10 % of the final current is tau * ln(10)
+    assert times["vg"] == pytest.approx(2e-6 * math.log(50), rel=1e-3)
+    assert times["load"] == pytest.approx(1e-6 * math.log(10), rel=1e-3)
+
+
+def test_settling_times_of_a_falling_line():
+    time = np.linspace(0, 60e-6, 60001)
+    line = 1.0 + 0.8 * np.exp(-time / 3e-6)
+    times = measure.settling_times(time, {"vg": line}, 0.0, 60e-6, 10e-6, absolute={"vg": 10e-3})
+    assert times["vg"] == pytest.approx(3e-6 * math.log(80), rel=1e-3)
+
+
+def test_settling_times_fail_a_line_still_moving():
+    time = np.linspace(0, 60e-6, 60001)
+    line = 0.9 - 0.5 * np.exp(-time / 15e-6)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.settling_times(time, {"vg": line}, 0.0, 60e-6, 10e-6, absolute={"vg": 10e-3})
+
+
+def test_settling_times_need_one_tolerance_each():
+    time = np.linspace(0, 60e-6, 601)
+    line, current = _startup_waveforms(time)
+    with pytest.raises(MeasureError, match="exactly one"):
+        measure.settling_times(time, {"vg": line, "load": current}, 0.0, 60e-6, 10e-6, absolute={"vg": 10e-3})
+    with pytest.raises(MeasureError, match="exactly one"):
+        measure.settling_times(time, {"vg": line}, 0.0, 60e-6, 10e-6, absolute={"vg": 10e-3}, relative={"vg": 0.1})
+
+
+def _write_startup(folder, slow):
+    time = np.linspace(0, 60e-6, 6001)
+    names = post.BIAS_LINES + post.PROBE_CURRENTS
+    columns = [time]
+    for name in names:
+        tau = 4e-6 if name == slow else 1e-6
+        if name in post.PROBE_CURRENTS:
+            columns.append(2e-6 * (1 - np.exp(-time / tau)))
+        else:
+            columns.append(0.9 - 0.5 * np.exp(-time / tau))
+    header = " ".join(["time"] + names)
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in np.array(columns).T)
+    (folder / "startup.txt").write_text(header + "\n" + rows + "\n")
+
+
+def test_startup_post_takes_the_latest_line(tmp_path):
+    for slow, other in (("vg", "vbn"), ("vbn", "vg")):
+        _write_startup(tmp_path, slow)
+        figures = post.startup(tmp_path)
+        assert figures["time_us"] == pytest.approx(4 * math.log(50), rel=2e-3)
+        assert figures[f"{slow}_us"] == pytest.approx(4 * math.log(50), rel=2e-3)
+        assert figures[f"{other}_us"] == pytest.approx(math.log(50), rel=2e-3)
+
+
+def test_startup_post_takes_a_slow_current(tmp_path):
+    _write_startup(tmp_path, "tail")
+    figures = post.startup(tmp_path)
+    assert figures["time_us"] == pytest.approx(4 * math.log(10), rel=2e-3)
+
+
+def test_startup_post_needs_every_line(tmp_path):
+    _write_startup(tmp_path, "vg")
+    path = tmp_path / "startup.txt"
+    path.write_text(path.read_text().replace(" vz ", " vx ", 1))
+    with pytest.raises(MeasureError, match="lacks vz"):
+        post.startup(tmp_path)
+
+
+def test_startup_post_needs_its_data_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such data file"):
+        post.startup(tmp_path)
+
+
 # NOISE
 
 def test_gate_weight_is_half_at_its_corner():
@@ -218,17 +319,90 @@ def test_device_contributions_need_a_match():
 
 def test_channel_post_on_a_sample_log():
     figures = post.channel(CASES / "channel")
-    assert figures["min_signal_mv"] == pytest.approx(14.2)
+    # signals 16.0, 31.2, 46.8 and 61.6 mV: steps of 15.2, 15.6 and 14.8 mV
+    assert figures["min_signal_mv"] == pytest.approx(14.8)
     assert figures["settle_error_mv"] == pytest.approx(0.8)
-    # 14.2 mV for 600 e- (96.13 aC)
-    assert figures["gain_mv_per_fc"] == pytest.approx(147.7, rel=1e-3)
+    # 16.0 mV for 600 e- (96.13 aC) and 61.6 mV for 2400 e-
+    assert figures["gain_mv_per_fc"] == pytest.approx(160.2, rel=1e-3)
+
+
+def test_channel_post_needs_rising_charges(tmp_path):
+    log = (CASES / "channel" / "run.log").read_text().replace("electrons2 = 1800", "electrons2 = 600")
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasureError, match="rise"):
+        post.channel(tmp_path)
 
 
 def test_injection_post_on_a_sample_log():
-    figures = post.injection(CASES / "injection")
+    figures = post.injection(CASES / "injection", mim_parameters=(2e-15, 0.15))
+    assert figures["cinj_tt_ff"] == pytest.approx(2.645)
     assert figures["injected_column"] == 2
-    # 2.65 fF at 36.27 mV is 600 e-, so equal steps give equal gains
-    assert figures["gain_mismatch_pct"] == pytest.approx(abs(15.0 / 16.0 - 1) * 100, rel=2e-3)
+    injected = 2.645e-15 * 0.036275 / measure.ELECTRON
+    assert figures["injected_electrons"] == pytest.approx(injected)
+    # 15 mV injected against 16 mV from 600 e-
+    assert figures["gain_mismatch_pct"] == pytest.approx(abs(15.0 / 16.0 * 600 / injected - 1) * 100, rel=1e-6)
+    # 78 mV injected in column 0 against 80 mV from 3000 e- in column 3
+    injected_high = 2.645e-15 * 0.18137 / measure.ELECTRON
+    assert figures["gain_mismatch_3000_pct"] == pytest.approx(abs(78.0 / 80.0 * 3000 / injected_high - 1) * 100,
+                                                             rel=1e-6)
+
+
+def test_injection_post_needs_the_netlist(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "injection" / "run.log").read_text())
+    with pytest.raises(MeasureError, match="no such netlist"):
+        post.injection(tmp_path, mim_parameters=(2e-15, 0.15))
+
+
+# NETLISTS
+
+def test_spice_numbers_with_scale():
+    assert measure.spice_number("0.5fF") == pytest.approx(5e-16)
+    assert measure.spice_number("2e-15") == pytest.approx(2e-15)
+    assert measure.spice_number("1meg") == pytest.approx(1e6)
+    assert measure.spice_number("1m") == pytest.approx(1e-3)
+    with pytest.raises(MeasureError):
+        measure.spice_number("one")
+
+
+def test_mim_parameters_of_the_kit_file():
+    area_density, edge = measure.mim_parameters(CASES / "mim_parameters.spice")
+    assert area_density == pytest.approx(2e-15)
+    assert edge == pytest.approx(0.15)
+
+
+def test_mim_parameters_must_be_present(tmp_path):
+    (tmp_path / "parameters.spice").write_text(".param sw_cap_mim_ca = {2e-15}\n")
+    with pytest.raises(MeasureError, match="sw_cap_mim_dw"):
+        measure.mim_parameters(tmp_path / "parameters.spice")
+
+
+def test_injection_capacitance_of_the_schematic():
+    # 2 fF/um2 over (1 + 0.15 um)^2; Cf's MIM on FB is not the injection plate
+    assert measure.injection_capacitance(CASES / "injection" / "cells.spice", 2e-15, 0.15) == pytest.approx(2.645e-15)
+
+
+def test_injection_capacitance_adds_the_wiring_of_an_extraction():
+    # plate 2.645 fF plus 0.08 and 0.02 fF between IN and the plate, in either order; OUT and VSS wiring left out
+    value = measure.injection_capacitance(CASES / "extracted_pixel.spice", 2e-15, 0.15)
+    assert value == pytest.approx(2.745e-15)
+
+
+def test_injection_capacitance_needs_exactly_one_plate(tmp_path):
+    netlist = (CASES / "extracted_pixel.spice").read_text()
+    (tmp_path / "none.spice").write_text(netlist.replace("xinject_PLATE sky130", "xinject_TOP sky130"))
+    with pytest.raises(MeasureError, match="0 MIMs"):
+        measure.injection_capacitance(tmp_path / "none.spice", 2e-15, 0.15)
+    twice = netlist.replace(".ends", "X9 IN xinject_PLATE sky130_fd_pr__cap_mim_m3_1 l=1 w=1\n.ends")
+    (tmp_path / "twice.spice").write_text(twice)
+    with pytest.raises(MeasureError, match="2 MIMs"):
+        measure.injection_capacitance(tmp_path / "twice.spice", 2e-15, 0.15)
+
+
+def test_injection_capacitance_rejects_a_garbled_size(tmp_path):
+    netlist = (CASES / "extracted_pixel.spice").read_text().replace("+ w=1", "+ w=wide")
+    (tmp_path / "garbled.spice").write_text(netlist)
+    with pytest.raises(MeasureError, match="not a SPICE number"):
+        measure.injection_capacitance(tmp_path / "garbled.spice", 2e-15, 0.15)
 
 
 def test_noise_post_splits_reset_and_acquisition(monkeypatch):
@@ -247,6 +421,62 @@ def test_noise_post_needs_the_temperature(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
         post.noise(CASES / "noise")
+
+
+def _noise_copy(folder, run_deck=None):
+    for name in ("run.log", "noise_reset.txt", "noise_acq.txt"):
+        (folder / name).write_text((CASES / "noise" / name).read_text())
+    (folder / "run.sp").write_text(run_deck or (CASES / "noise" / "run.sp").read_text())
+
+
+def test_noise_post_needs_the_simulated_pixel(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    _noise_copy(tmp_path)
+    with pytest.raises(MeasureError, match="no such netlist"):
+        post.noise(tmp_path)
+
+
+def test_noise_owners_of_the_wired_schematic_pixel(tmp_path):
+    _noise_copy(tmp_path, (CASES / "noise" / "run.sp").read_text().replace("pixel_core", "pixel_wired"))
+    owners = post.noise_owners(tmp_path)
+    assert owners["xpreamp"] == "preamp" and owners["xreset"] == "reset"
+
+
+def test_noise_owners_refuse_two_pixel_cells(tmp_path):
+    _noise_copy(tmp_path, (CASES / "noise" / "run.sp").read_text().replace("+ pixel_core\n.end", "+ pixel_wired\n.end"))
+    with pytest.raises(MeasureError, match="not one cell"):
+        post.noise_owners(tmp_path)
+
+
+def test_owners_of_a_schematic_pixel():
+    owners = measure.pixel_device_owners(CASES / "noise" / "cells.spice", "pixel_core")
+    assert owners == {"xpreamp": "preamp", "xreset": "reset", "xsample": None, "xinject": None}
+
+
+def test_owners_of_an_extracted_pixel():
+    owners = measure.pixel_device_owners(CASES / "extracted_owners.spice", "pixel_core")
+    assert owners == {"x0": "preamp", "x1": "preamp", "x2": "reset", "x3": None}
+
+
+def test_owners_need_the_subcircuit():
+    with pytest.raises(MeasureError, match="no subcircuit pixel_wired"):
+        measure.pixel_device_owners(CASES / "extracted_owners.spice", "pixel_wired")
+
+
+def test_owners_refuse_a_device_on_both_blocks(tmp_path):
+    netlist = (CASES / "extracted_owners.spice").read_text().replace("IN VREF xreset_Z", "xpreamp_NP VREF xreset_Z")
+    (tmp_path / "both.spice").write_text(netlist)
+    with pytest.raises(MeasureError, match="both"):
+        measure.pixel_device_owners(tmp_path / "both.spice", "pixel_core")
+
+
+def test_generator_block_follows_the_pixel_instance():
+    owners = {"x2": "reset", "xpreamp": "preamp"}
+    assert measure.generator_block("onoise.m.xacq_pixel.x2.msky130_fd_pr__nfet_01v8", "xacq_pixel", owners) == "reset"
+    assert measure.generator_block("onoise.m.xacq_pixel.xpreamp.xm1.mpfet", "xacq_pixel", owners) == "preamp"
+    # a bias device of the same local name is not the pixel's
+    assert measure.generator_block("onoise.m.xbias.x2.msky130_fd_pr__nfet_01v8", "xacq_pixel", owners) is None
+    assert measure.generator_block("onoise.m.xreset_pixel.x2.mnfet", "xacq_pixel", owners) is None
 
 
 def test_recovery_post_takes_the_final_level_before_the_edge(tmp_path):

@@ -103,61 +103,73 @@ C {lab_pin.sym} 280 250 0 0 {name=l61 lab=KICK}
 C {lab_pin.sym} 320 280 2 0 {name=l62 lab=NG}
 C {lab_pin.sym} 320 250 2 0 {name=l63 lab=VSS}
 T {pulls PG down from zero current} 370 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 550 0 0 {name=MSTARTG L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 520 2 0 {name=l461 lab=VG}
+C {lab_pin.sym} 280 550 0 0 {name=l462 lab=KICK}
+C {lab_pin.sym} 320 580 2 0 {name=l463 lab=VSS}
+C {lab_pin.sym} 320 550 2 0 {name=l464 lab=VSS}
+T {pulls VG off VDD, long L keeps its leakage off VG} 370 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MSTARTB L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 670 2 0 {name=l465 lab=VDD}
+C {lab_pin.sym} 280 700 0 0 {name=l466 lab=KICK}
+C {lab_pin.sym} 320 730 2 0 {name=l467 lab=VBRST}
+C {lab_pin.sym} 320 700 2 0 {name=l468 lab=VSS}
+T {follower lifts VBRST, whose 83 nA would take 5 us} 370 690 0 0 0.2 0.2 {}
 T {DIVIDER 7/13 OF VDD} 900 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -430 2 0 {name=l64 lab=VDD}
 C {lab_pin.sym} 1000 -370 2 0 {name=l65 lab=TAP1}
 C {lab_pin.sym} 980 -400 0 0 {name=l66 lab=VSS}
-T {13 equal units, 1.4 uA} 1050 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -310 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {13 equal units, 2.8 uA: VREF within 10 mV in 5 us} 1050 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 -310 0 0 {name=R3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -340 2 0 {name=l67 lab=TAP1}
 C {lab_pin.sym} 1000 -280 2 0 {name=l68 lab=TAP2}
 C {lab_pin.sym} 980 -310 0 0 {name=l69 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 -220 0 0 {name=R4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -220 0 0 {name=R4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -250 2 0 {name=l70 lab=TAP2}
 C {lab_pin.sym} 1000 -190 2 0 {name=l71 lab=TAP3}
 C {lab_pin.sym} 980 -220 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 -130 0 0 {name=R5 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -130 0 0 {name=R5 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -160 2 0 {name=l73 lab=TAP3}
 C {lab_pin.sym} 1000 -100 2 0 {name=l74 lab=TAP4}
 C {lab_pin.sym} 980 -130 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 -40 0 0 {name=R6 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -40 0 0 {name=R6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -70 2 0 {name=l76 lab=TAP4}
 C {lab_pin.sym} 1000 -10 2 0 {name=l77 lab=TAP5}
 C {lab_pin.sym} 980 -40 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 50 0 0 {name=R7 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 50 0 0 {name=R7 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 20 2 0 {name=l79 lab=TAP5}
 C {lab_pin.sym} 1000 80 2 0 {name=l80 lab=DIV}
 C {lab_pin.sym} 980 50 0 0 {name=l81 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 140 0 0 {name=R8 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 140 0 0 {name=R8 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 110 2 0 {name=l82 lab=DIV}
 C {lab_pin.sym} 1000 170 2 0 {name=l83 lab=TAP7}
 C {lab_pin.sym} 980 140 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 230 0 0 {name=R9 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 230 0 0 {name=R9 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 200 2 0 {name=l85 lab=TAP7}
 C {lab_pin.sym} 1000 260 2 0 {name=l86 lab=TAP8}
 C {lab_pin.sym} 980 230 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 320 0 0 {name=R10 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 320 0 0 {name=R10 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 290 2 0 {name=l88 lab=TAP8}
 C {lab_pin.sym} 1000 350 2 0 {name=l89 lab=TAP9}
 C {lab_pin.sym} 980 320 0 0 {name=l90 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 410 0 0 {name=R11 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 410 0 0 {name=R11 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 380 2 0 {name=l91 lab=TAP9}
 C {lab_pin.sym} 1000 440 2 0 {name=l92 lab=TAP10}
 C {lab_pin.sym} 980 410 0 0 {name=l93 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=R12 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=R12 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 470 2 0 {name=l94 lab=TAP10}
 C {lab_pin.sym} 1000 530 2 0 {name=l95 lab=TAP11}
 C {lab_pin.sym} 980 500 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 590 0 0 {name=R13 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 590 0 0 {name=R13 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 560 2 0 {name=l97 lab=TAP11}
 C {lab_pin.sym} 1000 620 2 0 {name=l98 lab=TAP12}
 C {lab_pin.sym} 980 590 0 0 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 680 0 0 {name=R14 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 680 0 0 {name=R14 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 650 2 0 {name=l100 lab=TAP12}
 C {lab_pin.sym} 1000 710 2 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 980 680 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R15 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R15 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -430 2 0 {name=l103 lab=DIV}
 C {lab_pin.sym} 1200 -370 2 0 {name=l104 lab=VREF}
 C {lab_pin.sym} 1180 -400 0 0 {name=l105 lab=VSS}
@@ -165,7 +177,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -280 0 0 {name=C1 model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 1200 -310 2 0 {name=l106 lab=VREF}
 C {lab_pin.sym} 1200 -250 2 0 {name=l107 lab=VSS}
 T {1.8 pF} 1250 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=R16 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=R16 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -430 2 0 {name=l108 lab=DIV}
 C {lab_pin.sym} 1400 -370 2 0 {name=l109 lab=VPRE}
 C {lab_pin.sym} 1380 -400 0 0 {name=l110 lab=VSS}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 -170 2 0 {name=l5 lab=COL_EN0_B}
 C {lab_pin.sym} -20 -140 0 0 {name=l6 lab=COL_EN0}
 C {lab_pin.sym} 20 -110 2 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -140 2 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l9 lab=HOLD0}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=COL_EN0_B}
 C {lab_pin.sym} 20 30 2 0 {name=l11 lab=BUS}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 420 -170 2 0 {name=l21 lab=COL_EN1_B}
 C {lab_pin.sym} 380 -140 0 0 {name=l22 lab=COL_EN1}
 C {lab_pin.sym} 420 -110 2 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -140 2 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M7 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M7 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 2 0 {name=l25 lab=HOLD1}
 C {lab_pin.sym} 380 0 0 0 {name=l26 lab=COL_EN1_B}
 C {lab_pin.sym} 420 30 2 0 {name=l27 lab=BUS}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 820 -170 2 0 {name=l37 lab=COL_EN2_B}
 C {lab_pin.sym} 780 -140 0 0 {name=l38 lab=COL_EN2}
 C {lab_pin.sym} 820 -110 2 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 -140 2 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M11 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M11 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 2 0 {name=l41 lab=HOLD2}
 C {lab_pin.sym} 780 0 0 0 {name=l42 lab=COL_EN2_B}
 C {lab_pin.sym} 820 30 2 0 {name=l43 lab=BUS}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1220 -170 2 0 {name=l53 lab=COL_EN3_B}
 C {lab_pin.sym} 1180 -140 0 0 {name=l54 lab=COL_EN3}
 C {lab_pin.sym} 1220 -110 2 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1220 -140 2 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M15 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 2 0 {name=l57 lab=HOLD3}
 C {lab_pin.sym} 1180 0 0 0 {name=l58 lab=COL_EN3_B}
 C {lab_pin.sym} 1220 30 2 0 {name=l59 lab=BUS}
@@ -112,17 +112,18 @@ C {lab_pin.sym} 1620 -170 2 0 {name=l69 lab=PRECH_B}
 C {lab_pin.sym} 1580 -140 0 0 {name=l70 lab=PRECH}
 C {lab_pin.sym} 1620 -110 2 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1620 -140 2 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M19 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M19 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 2 0 {name=l73 lab=VPRE}
 C {lab_pin.sym} 1580 0 0 0 {name=l74 lab=PRECH_B}
 C {lab_pin.sym} 1620 30 2 0 {name=l75 lab=BUS}
 C {lab_pin.sym} 1620 0 2 0 {name=l76 lab=VDD}
+T {L = 1: BUS at the ceiling leaks into VPRE} 1670 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 120 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 90 2 0 {name=l77 lab=VPRE}
 C {lab_pin.sym} 1580 120 0 0 {name=l78 lab=PRECH}
 C {lab_pin.sym} 1620 150 2 0 {name=l79 lab=BUS}
 C {lab_pin.sym} 1620 120 2 0 {name=l80 lab=VSS}
-T {minimum lvt: small bus capacitance} 70 0 0 0 0.2 0.2 {}
+T {lvt for HOLD at ss, L = 1 against leakage from the ceiling} 70 0 0 0 0.2 0.2 {}
 T {lvt: conducts up to 0.85 V at ss} 70 110 0 0 0.2 0.2 {}
 T {BUS WIRING} 2000 -330 0 0 0.3 0.3 {}
 C {capa.sym} 2050 0 0 0 {name=C1 m=1 value=10f}

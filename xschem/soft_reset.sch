@@ -58,13 +58,13 @@ C {lab_pin.sym} 820 -120 0 0 {name=l27 lab=IN}
 C {lab_pin.sym} 820 -150 0 0 {name=l28 lab=VDD}
 T {regular: fA off leakage into IN at ff} 860 -160 0 0 0.2 0.2 {}
 T {OFF-STATE CLAMPS} 1180 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MC1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MC1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l30 lab=RST}
 C {lab_pin.sym} 1220 -270 0 0 {name=l31 lab=Z}
 C {lab_pin.sym} 1220 -300 0 0 {name=l32 lab=VDD}
-T {regular pfet: low leakage} 1260 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MC2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L = 0.5: at 0.15 each leaks 2 nA at ff, 85 C} 1260 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MC2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1180 -150 0 0 {name=l34 lab=RST}
 C {lab_pin.sym} 1220 -120 0 0 {name=l35 lab=MIR}
@@ -104,11 +104,12 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l73 lab=VREF}
 C {lab_pin.sym} 1980 0 0 0 {name=l74 lab=PRESET}
 C {lab_pin.sym} 2020 30 0 0 {name=l75 lab=GA}
 C {lab_pin.sym} 2020 0 0 0 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 150 0 0 {name=MG4 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 150 0 0 {name=MG4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 120 0 0 {name=l77 lab=VREF}
 C {lab_pin.sym} 1980 150 0 0 {name=l78 lab=PRESETB}
 C {lab_pin.sym} 2020 180 0 0 {name=l79 lab=GA}
 C {lab_pin.sym} 2020 150 0 0 {name=l80 lab=VDD}
+T {lvt passes VREF at ss, L = 1 stops leakage from OUT into VREF} 2060 140 0 0 0.2 0.2 {}
 T {MA gate is held at VREF during PRESET. With OUT overloaded, MA would otherwise pull MIR below VG through the preset switches.} 1980 240 0 0 0.2 0.2 {}
 T {INVERTERS} 380 -10 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

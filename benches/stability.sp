@@ -1,0 +1,134 @@
+* Issapix stability: loop gain of the preamplifier in acquisition and in reset, by double injection
+
+.include build/netlist/preamp.spice
+.include build/netlist/soft_reset.spice
+.include build/netlist/sample_hold.spice
+.include build/netlist/inject.spice
+.include build/netlist/bias.spice
+.include build/netlist/col_mux.spice
+
+* Scale of the estimated wire loads on the soft reset's Z and MIR
+.param zmir_load=1
+.param acq_tail=50p
+
+* PIXEL WITH ITS LOOPS OPEN
+* The pixel of spice/pixel_wired.spice with three nets split where pixel_core joins them: the preamp's OUT,
+* Cf's plate FB and the soft reset's OUT port (GATE). The wire loads are those of spice/pixel_wired.spice,
+* with the Cf wire on the plate side so that it opens with Cf.
+.subckt stability_pixel IN OUT FB GATE HOLD VTP TP_HI RST PRESET SAMPLE VBN VCASN VCASP VBRST VREF VZ VG VDD VSS
+xpreamp IN OUT VBN VCASN VCASP VDD VSS FB preamp
+xreset IN GATE VREF VBRST VZ VG RST PRESET VDD VSS soft_reset
+xsample OUT HOLD SAMPLE VDD VSS sample_hold
+xinject IN VTP TP_HI VDD VSS inject
+
+* WIRE LOADS
+Cw_cf IN FB 0.8f
+Cw_in IN VSS 1f
+Cw_out OUT VSS 3f
+Cw_z xreset.Z VSS {1f*zmir_load}
+Cw_mir xreset.MIR VSS {1f*zmir_load}
+Cw_rstb xreset.RSTB VSS 2f
+Cw_presetb xreset.PRESETB VSS 2f
+Cw_plate xinject.PLATE VSS 0.5f
+.ends stability_pixel
+
+Vsupply vdd 0 {vdd}
+xbias vbn vcasn vcasp vbrst vref vpre vz vg vbsf vdd 0 bias
+
+* STATIC LOGIC
+Vhigh high_source 0 {vdd}
+Rrst high_source rst 1k
+Rsample_on high_source sample_on 1k
+Rprech high_source prech 1k
+Vlow low_source 0 0
+Rpreset low_source preset 1k
+Rsample_off low_source sample_off 1k
+Rtphi low_source tp_hi 1k
+Rvtp low_source vtp 1k
+Rcol_en low_source col_en 1k
+
+* ACQUISITION
+* The Cf loop is opened between the preamp's OUT and the plate, which also carries the soft reset's gate select.
+* IN has no DC path in acquisition, so RST stays high and the soft reset's tail gate sits on a tail-size diode,
+* which holds the pair on for the operating point and puts its loop pole near 20 kHz, far below the Cf loop's
+* crossover. At ff and 85 C the clamps MC1 and MC2 leak into Z and MIR with their gates at VDD (2 nA and 0.8 nA
+* at L = 0.15), which can starve a 50 pA tail and stop the mirror, so the diode also takes the leakage of one
+* replica of each. The replicas must keep the clamps' size.
+* The replicas' drains sit one diode up, because at the diode's own level they leak twice what the clamps do, and
+* the surplus would reach the pair and pull its pole up to the crossover.
+Itail_low vdd vbrst_low {acq_tail}
+xclamp_z leak_acq vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+xclamp_mir leak_acq vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+xleak_acq leak_acq leak_acq vbrst_low 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
++ nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+xtail_low vbrst_low vbrst_low 0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
++ nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+Cdet_acq in_acq 0 5.5f
+Ileak_acq in_acq 0 10p
+xacq in_acq out_acq load_acq load_acq hold_acq vtp tp_hi rst preset sample_on vbn vcasn vcasp vbrst_low vref vz vg
++ vdd 0 stability_pixel
+xmux_acq hold_acq 0 0 0 bus_acq col_en col_en col_en col_en prech vpre vdd 0 col_mux
+Vinj_acq load_acq out_acq dc 0 ac 0
+Iinj_acq 0 out_acq dc 0 ac 0
+
+* RESET, OPENED AT OUT
+Cdet_out in_out 0 5.5f
+Ileak_out in_out 0 10p
+xout in_out out_out load_out load_out hold_out vtp tp_hi rst preset sample_off vbn vcasn vcasp vbrst vref vz vg
++ vdd 0 stability_pixel
+xmux_out hold_out 0 0 0 bus_out col_en col_en col_en col_en prech vpre vdd 0 col_mux
+Vinj_out load_out out_out dc 0 ac 0
+Iinj_out 0 out_out dc 0 ac 0
+
+* RESET, OPENED AT MA'S GATE SELECT
+* Cf stays closed on OUT. Only the soft reset's OUT port is split, so this opens the soft-reset path alone.
+Cdet_mir in_mir 0 5.5f
+Ileak_mir in_mir 0 10p
+xmir in_mir out_mir out_mir load_mir hold_mir vtp tp_hi rst preset sample_off vbn vcasn vcasp vbrst vref vz vg
++ vdd 0 stability_pixel
+xmux_mir hold_mir 0 0 0 bus_mir col_en col_en col_en col_en prech vpre vdd 0 col_mux
+Vinj_mir load_mir out_mir dc 0 ac 0
+Iinj_mir 0 out_mir dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* OPERATING POINT
+op
+echo "in_acq = $&v(in_acq)"
+echo "out_acq = $&v(out_acq)"
+echo "in_out = $&v(in_out)"
+echo "out_out = $&v(out_out)"
+echo "in_mir = $&v(in_mir)"
+echo "out_mir = $&v(out_mir)"
+echo "vref = $&v(vref)"
+
+* LOOP GAINS
+* Each loop takes a voltage run and a current run, with every other injection off. i_load is the current from
+* the driver side into the load side, which is minus the current that ngspice gives for the injection source.
+foreach loop acq out mir
+  alter vinj_$loop acmag=1
+  ac dec 40 1k 10g
+  let v_driver = v(out_$loop)
+  let v_load = v(load_$loop)
+  let v_driver_re = real(v_driver)
+  let v_driver_im = imag(v_driver)
+  let v_load_re = real(v_load)
+  let v_load_im = imag(v_load)
+  wrdata stability_{$loop}_v.txt v_driver_re v_driver_im v_load_re v_load_im
+  alter vinj_$loop acmag=0
+
+  alter iinj_$loop acmag=1
+  ac dec 40 1k 10g
+  let i_load = -i(vinj_$loop)
+  let i_load_re = real(i_load)
+  let i_load_im = imag(i_load)
+  wrdata stability_{$loop}_i.txt i_load_re i_load_im
+  alter iinj_$loop acmag=0
+end
+.endc
+.end
