@@ -22,14 +22,17 @@ xsample OUT HOLD SAMPLE VDD VSS sample_hold
 xinject IN VTP TP_HI VDD VSS inject
 
 * WIRE LOADS
-Cw_cf IN FB 0.8f
-Cw_in IN VSS 1f
-Cw_out OUT VSS 3f
-Cw_z xreset.Z VSS {1f*zmir_load}
-Cw_mir xreset.MIR VSS {1f*zmir_load}
-Cw_rstb xreset.RSTB VSS 2f
-Cw_presetb xreset.PRESETB VSS 2f
-Cw_plate xinject.PLATE VSS 0.5f
+Cw_cf IN FB 0.37f
+Cw_inject IN xinject.PLATE 0.2f
+Cw_in IN VSS 6.6f
+Cw_out OUT VSS 17.5f
+Cw_np xpreamp.NP VSS 8.2f
+Cw_z xreset.Z VSS {3f*zmir_load}
+Cw_mir xreset.MIR VSS {3.3f*zmir_load}
+Cw_ga xreset.GA VSS 3.4f
+Cw_rstb xreset.RSTB VSS 4.2f
+Cw_presetb xreset.PRESETB VSS 11.7f
+Cw_plate xinject.PLATE VSS 2.6f
 .ends stability_pixel
 
 Vsupply vdd 0 {vdd}

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each failure met while building the channel is kept here with its cause and its fix, block by block. Every figure
-is from the schematic unless it is called a hand estimate. Figures that name a bench come from that bench in ``benches/`` run with ``signoff sim`` at
+is from the schematic unless it is called an extraction (the drawn pixel core, extracted by signoff) or a hand
+estimate. Figures that name a bench come from that bench in ``benches/`` run with ``signoff sim`` at
 the corner named. The others come from block decks run the same way while the block was designed, which are not
 kept in the repository.
 
@@ -16,6 +17,14 @@ Preamplifier
 - With the longer cascode the loop had 32 degrees of margin, because the cascode's source pole came near the
   loop's unity-gain frequency with only about 10 fF on OUT in reset. A 20 fF MIM (3 x 3 um) on OUT brings the margin
   to 60 to 64 degrees.
+- The drawn core put 18 fF of wiring on OUT, 3.0 to 3.4 fF on each of the soft reset's inner nets (Z, MIR and
+  MA's gate) and 8.2 fF on the cascode's source NP, against the first estimates of 3 fF on OUT and 1 fF on Z
+  and MIR. With these loads in the stability bench the soft-reset path had 46.4, 51.7 and 39.4 degrees at tt, ss
+  and ff. Each load cost a few degrees at ff (Z 4.2, OUT 3.9, IN 2.0, MA's gate 0.9). The 20 fF MIM on OUT was
+  removed, because the OUT wiring now does its job against the cascode's source pole and its load sat inside
+  the soft-reset loop (43.8 degrees at ff without it), and Cf's plate went from 1.4 to 1.5 um (5.4 fF), which
+  lowers the soft-reset loop's crossover by about 10 % (47.6 degrees at ff, 52.9 at tt, 57.0 at ss, stability
+  bench with the loads of the drawn core). The gain at ss pays about 10 % for the larger Cf.
 
 Soft reset
 ----------
@@ -33,6 +42,13 @@ Soft reset
   the mirror gate to VG is a transmission gate.
 - An operating point taken with PRESET high has the loop open and left IN at 0.4 V for several frames. Benches
   start with RST high and PRESET low, which is what RST_N gives.
+- The off clamps MC1 and MC2 (pfet_01v8 0.42/0.15) leaked 3.1 nA each with VSG = 0 at ff and 85 C, so after a
+  30,000 e- hit at ff with res/cap high M8 had about 4 nA of the 10 nA tail left and pixel 0's next pedestal was
+  5.46 mV off. At L = 0.5 a clamp leaks under 2 pA and the shift is 0.11 mV (recovery bench, ff with res/cap
+  high).
+- MG4, the lvt pfet that holds MA's gate at VREF during PRESET, leaked 32 nA into VREF at fs, 85 C and 1.62 V
+  with OUT 0.15 V below VDD (L = 0.35). At L = 1 it leaks 0.1 nA and still passes VREF at ss, -20 C, 1.62 V
+  (482 kohm), so GA settles within a few ns.
 - The plan's 150 ns clearing of a 3000 e- hit is not reached. The 100 ns preset is open loop, then comes the
   10 nA slew and the linear tail, so 3000 e- settles to 1 mV in 280 to 382 ns over the corners (recovery bench). This is well inside the 1 us
   reset.
@@ -60,6 +76,13 @@ Bias
   0.25 V at every corner. At ff the OUT ceiling is 0.6 V below VDD, which still leaves room for full scale.
 - The VZ and VG replicas were first sized for the plan's pair (0.5/2) and lvt mirror (0.5/4), and gave levels
   0.1 to 0.3 V away from what the pixel needs. They now repeat the pixel's MB (nfet 1/0.5) and M7 (pfet 0.42/0.5).
+- VG took 21.3 us to come within 10 mV at ss (13.0 at tt, 7.8 at ff). Its 1.1 pF MIM lifts it to VDD on the
+  supply ramp, and its 60 nA sink waits for VBRST, which itself charges about 0.8 pF from 83 nA. Two start-up
+  devices on the start-up node KICK fix it: MSTARTG (nfet 0.42/2) pulls VG off VDD and the follower MSTARTB
+  (nfet 0.42/1) lifts VBRST while the reference starts. Every bias line is now within 10 mV of its final level
+  after 6.08, 4.48 and 3.70 us at ss, tt and ff (startup bench), and the levels did not move (VG within 3 uV).
+- VREF and VPRE then took 8.0 us at ss through the divider. Its units went from L = 100 to L = 50 (2.8 uA), which
+  gives 4.3 us and about 2.5 uW more at tt.
 - With 1 pF on each line, four presets still bump VZ by 16 to 21 mV and VG by 8 to 17 mV. Both recover within the
   frame and the pedestals do not move, so the lines were left as they are.
 
@@ -68,6 +91,9 @@ Pad buffer and column mux
 
 - A 20 um follower made the bus too large: the hold share was 0.9568 at tt against 0.958. At 16 um the share is
   at least 0.9597, for 0.4 % of follower gain at ss.
+- The column pfets and the precharge pfet (lvt, L = 0.35) leaked into VPRE from a hold at the ceiling at fs,
+  85 C and 1.62 V. At L = 1 the overload shift there is 1.84 mV on pixel 0 and 0.55 mV on the others (recovery
+  bench), and the gain at ss moved from 155.70 to 155.48 mV/fC.
 - The nfet half of a regular-threshold transmission gate is off above about 0.85 V at ss. The mux gates use
   nfet_01v8_lvt, and even so the lvt pfet half carries the level at ss (up to 128 kohm).
 
@@ -108,3 +134,155 @@ Benches and measurements
   can fall below the 10 pA leakage that the pair must return. The bench now has a second pixel for the acquisition
   configuration, whose tail gate sits on a tail-size diode fed with 50 pA, which puts the feedback pole near
   20 kHz.
+
+- The noise post told the preamplifier's generators from the soft reset's by the instance names in their
+  paths (xpreamp, xreset). The extraction is flat and renumbers its devices, so the post now reads the pixel
+  netlist that the run simulated and places each device by the inner nets that it touches, which the extraction
+  names after the schematic (xpreamp_np, xreset_z).
+- An ngspice ``meas`` named ``vtp`` became a vector of that name, so a second ``find v(vtp)`` read the one-point
+  measure and failed as out of interval. The injection bench's measures are named ``vtp_low`` and ``vtp_high``.
+- The noise_schematic bench shares the noise bench's fixture, and builds its pixel from the leaf netlists with
+  the wire loads of ``spice/pixel_wired.spice`` under the name pixel_wired, so that signoff does not put the
+  extraction in its place. Those loads are lumped from the extraction of the drawn core.
+
+Pixel core layout
+-----------------
+
+``layout/pixel_core.tcl`` draws the pixel core in Magic with the kit's device generators and explicit wires. The
+core is 39.85 x 40.28 um (1605 um², 40 um pitch). An NMOS row on a VSS tap rail and a PMOS row under a VDD tap
+rail hold the preamplifier, the sample switch and the inverters, with one m3 track per control net between
+them. The soft reset is one cluster between the input device and the inverters, with its own rows, tap strips and
+VSS and VDD shields, so that Z, MIR and MA's gate are short local wires that never run beside RST, PRESET or
+their complements. MA and MB form one ABBA row of 0.5 um fingers with dummies at both ends whose terminals all
+sit on MIR, M7 and M8 sit side by side in one orientation, and the input device is four 2.5 um fingers. The MIMs
+sit below the rows, each with only m2 and above beneath it: C_hold on the right, Cf and Cinj on the left next to
+IN's m4 spine, and the injection switches in a small row of their own behind a grounded m2 line.
+
+- The kit's MIM generator does not go below 2 um, so Cf and Cinj are drawn with ``wmin`` and ``lmin`` of 1 um.
+- The kit's KLayout deck has no rule capm.10 (the deck's capm section stops at capm.5 and capm.11), although the
+  plan counted on it. ``layout/capm_check.py`` (``make capm-check``, run by ``make test``) checks that no
+  nwell, diff, tap, poly, li or m1 edge lies under a capm.
+- The first extraction put 1.32 fF between IN and the mirror gate, 0.23 fF each to Z and MA's gate and 1.18 fF
+  to NP. The steps of MIR and Z at the end of reset then lowered the held pedestal by 150 mV (0.833 against
+  0.983 V at tt), which left the pad sink 0.139 V of VDS at ss, and the ENC estimate read 79.3 e-. IN lost its
+  channel track: MB's drain, M1's gate, M8's drain and the MIMs now meet on an m4 spine at the left edge behind
+  a VSS wall, and the pair's IN contacts have no m1 stripes. IN now couples 0.07, 0.06 and 0.02 fF to MIR, Z and
+  MA's gate.
+- The same layout had 14.7, 12.6 and 10.7 fF of wiring on MIR, MA's gate and Z, with 2.6 fF from Z to RST, because
+  every net ran on a full-width channel track. A 3000 e- hit took 840 to 950 ns to settle and the frame after a
+  30,000 e- hit was 16 to 232 mV off at the crossings. The soft-reset cluster brought the three nets to 3.0 to
+  3.4 fF with under 0.1 fF to any control net, and the overload shift to 0.5 to 0.8 mV at tt, ss and ff.
+- Stacked m3 tracks coupled 100 to 220 aF/um, so Z runs on m3 and MA's gate on m4. Via offsets on the short
+  switch gates ran along the local m1 straps and coupled 0.11 to 0.15 fF to RST and PRESET; the leaving terminal
+  now steps aside on m1.
+- Magic exits 0 when the script stops on a Tcl error, which left a stale GDS in place. The make rule removes
+  the GDS first and fails on any error in Magic's log.
+- With Cf at 1.5 um, IN couples 0.37 fF to OUT beyond the MIM, 0.30 fF of it from Cf's own top plate.
+
+Stability
+---------
+
+The stability bench opens the loops of a schematic pixel built from its leaves with the wire loads of
+``spice/pixel_wired.spice``, and takes the loop gain by Middlebrook's double injection (a voltage and a current
+run at each break, combined as (Tv·Ti - 1)/(Tv + Ti + 2)). The preamplifier's Cf plate has its own port (FB), so
+the bench can open the Cf loop at OUT, and the soft reset's OUT port only drives the gate-select switches into
+MA's gate, so opening that port with FB still on OUT opens the soft-reset path alone.
+
+- In acquisition the 0.5 pF hold sets the crossover near 2 MHz, not the tens of MHz that the preamplifier
+  alone would reach. The reset loop opened at OUT crosses near 30 MHz and the soft-reset path alone at 2 to
+  4 MHz, and the latter sets pm_reset_deg at every corner.
+- The acquisition pixel needs a DC path for its operating point, so its tail sits on a tail-size diode at 50 pA
+  (as in the noise bench). At ff with the first clamps (L = 0.15) their 2 nA of leakage starved the pair and the
+  pixel latched with OUT at 1.90 V. The diode now also carries one replica of each clamp, whose drains sit one
+  diode up, because at the diode's own level they leak twice what the clamps do and pulled the pair's pole up to
+  the crossover (57.7 degrees at ff). The replicas must keep the clamps' size.
+- A 5 nA tail for the acquisition pixel gave 44 degrees at tt against 93 at 50 pA, because the soft-reset loop
+  then lands on the Cf loop's crossover. A low-pass on the gate-select port was tried as a way to keep the pair
+  on and rejected, because its notch makes false unity crossings.
+- With the first estimates (1 fF on Z and on MIR) the soft-reset path had 57.3, 60.8 and 53.5 degrees at tt, ss
+  and ff, and with twice them 54.9, 58.5 and 51.0 degrees. The first-cut notes gave 60 to 63 degrees for this
+  loop from a single-injection run without the wire loads.
+- The bench's wire loads now come from the extraction of the drawn core (3.0 fF on Z, 3.3 fF on MIR, 3.4 fF on
+  MA's gate, 17.5 fF on OUT, 8.2 fF on NP), and the soft-reset path has 53.0, 57.1 and 47.9 degrees at tt, ss and
+  ff. With twice the Z and MIR wiring (``--at zmir_load=2``, run once outside CI) it has 48.7, 52.8 and 43.3
+  degrees, so at ff the loop does not keep 45 degrees against a doubling of that wiring. The loop works on
+  10 nA, so its internal poles (the mirror gate and Z at a few femtofarads) sit within a factor of two or three
+  of its 4 MHz crossover, and the layout keeps those nets short for that reason.
+
+Injection row
+-------------
+
+The row takes the injected charge from Cinj at typical, read from the pixel_core netlist that the run simulates
+(the extracted MIM and its wiring between IN and the plate). Both paths then go through the same Cf and the same
+readout, so for a linear channel the figure measures Cinj at the corner against Cinj at typical and nothing else.
+
+In the kit's model as signoff loads it, a cap_mim_m3_1 is ca·(w + dw)(l + dw), with ca of 2.00, 2.23 and 1.78
+fF/um² and dw of 0.150, 0.245 and 0.055 um at typical, cap high and cap low. (The kit's other model set adds a
+perimeter term, camimc·(w + dw)(l + dw) + cpmimc·2(w + l + 2dw), with the same trend.) The move at each cap
+corner follows, as hand arithmetic from those parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - square plate (um)
+     - C at typical (fF)
+     - cap high
+     - cap low
+   * - 1 (minimum)
+     - 2.645
+     - +30.7 %
+     - -25.1 %
+   * - 2
+     - 9.245
+     - +21.6 %
+     - -18.7 %
+   * - 4
+     - 34.4
+     - +16.7 %
+     - -15.0 %
+   * - 10
+     - 206
+     - +13.6 %
+     - -12.7 %
+   * - unbounded
+     -
+     - +11.5 %
+     - -11.0 %
+
+The area density alone moves by 11.5 % and -11 %, so no plate of any size stays within the 10 % of the row at
+ss and ff, and the specified minimum plate moves by +30.7 % and -25.1 %. Three attempts that keep a minimum
+cap_mim_m3_1 were run (injection bench, ``--samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - netlist
+     - tt
+     - ss
+     - ff
+   * - 1: Cinj a 1 x 1 um plate, the design
+     - schematic
+     - 0.14 %
+     - 30.60 %
+     - 25.16 %
+   * - 2: the 1 x 1 um plate in series with a 10 x 10 um plate, so that the larger plate's smaller move dilutes
+       the charge's move (each corner's gain ratio against the ratio at tt, 1.14 % low, because the bench then
+       counts the small plate alone)
+     - schematic
+     - reference
+     - 29.8 %
+     - 25.0 %
+   * - 3: the 1 x 1 um plate as drawn, with its 0.21 fF of extracted wiring between IN and the plate
+     - extraction
+     - 2.84 %
+     - 28.07 %
+     - 22.21 %
+
+The third is the best figure. Its wiring share carries no cap corner in the extraction, which is why it moves
+less; a metal capacitor built on purpose to dilute the MIM further would pass only for that reason, so it was not
+tried. The row stays binding, measured at every corner, and pending with the third attempt's figure.
+
+The bench also takes a 3000 e- step: column 0 is injected in frame 4 while column 3 takes a 3000 e- sensor hit.
+On the extraction the mismatch there is 0.13 % at tt against 2.84 % at 600 e-, so about 17 e- of the 600 e-
+injection is a fixed charge from the plate's switching edge rather than a gain error.

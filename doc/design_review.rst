@@ -22,7 +22,8 @@ one, or says that it is not built yet. No limit of the specification was eased b
      - breaks the reset stability row at ff, endangers recovery
      - SAMPLE is high only in cycles 11 to 19, so the hold is rewritten in acquisition and the reset loop sees
        only OUT's own capacitance.
-     - recovery bench (pedestal_shift_mv). The stability bench (pm_reset_deg, pm_acq_deg) is not built yet.
+     - recovery bench (pedestal_shift_mv), stability bench (pm_reset_deg with the reset-phase load,
+       pm_acq_deg with the hold on).
    * - R2
      - With Z and the mirror gate parked at VDD, only the 10 nA tail pulls them down when RST rises, a dead
        time of 0.3 to 0.8 us. A 30,000 e- hit is not cleared in a 1 us reset.
@@ -55,7 +56,8 @@ one, or says that it is not built yet. No limit of the specification was eased b
      - MIM capacitors over devices break rule capm.10, which the KLayout deck checks and Magic's deck does not.
      - breaks DRC of the drawn core
      - Each MIM gets its own area with only m2 and above beneath.
-     - not built yet: pixel_core is not drawn.
+     - signoff drc of pixel_core. The kit's KLayout deck turned out to have no capm.10 rule, so
+       ``make capm-check`` checks it on the GDS.
    * - R7
      - The injection row takes its charge from Cinj at typical, so at a corner it measures Cinj there against
        Cinj at tt: +30.7 % at cap high and -25.1 % at cap low for the minimum 1 um plate.
@@ -73,3 +75,94 @@ one, or says that it is not built yet. No limit of the specification was eased b
      - none against the 30 minute aim
      - Estimate corrected, faults aimed at short benches.
      - CI wall time, recorded in the README.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists, sequencer and benches and by short simulations of the
+schematic, by running the whole channel through mode changes and bad inputs, and by running the shortest benches
+at the crossings of the ranges. The figures in the second column are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - The test charge for 600 e- is only 96 aC, so 5 aF from TP_HI or TP_LO to IN, stepped by the full logic
+       swing, takes the whole 10 % of the injection row (9.38 % at tt with 5 aF added to the schematic).
+     - takes away the one corner where the injection row is met, once extracted
+     - The layout keeps IN away from TP_HI, TP_LO and the inverters behind a VSS shield (the extraction has no
+       capacitance from IN to any of them). The injection bench also prints the mismatch at 3000 e-.
+     - injection bench on the extracted core at every corner (gain_mismatch_pct, gain_mismatch_3000_pct).
+   * - R11
+     - The start-up bench read only VBN and VBRST. VG, lifted to VDD by its MIM on the ramp, took 21.3 us to
+       settle at ss.
+     - the start-up row was met only on its fastest line
+     - startup.time_us is the latest of the reference current within 10 % and every bias line within 10 mV.
+       VG and VBRST get start-up devices on the start-up node, and the divider runs at twice its current.
+     - startup bench at every corner.
+   * - R12
+     - Every pixel of the channel bench got 600 e-, so crossed HOLD lines or a mux that reads the wrong column
+       met both main-function rows.
+     - the function rows did not prove column selection
+     - Pixels 0 to 3 get 600, 1200, 1800 and 2400 e-. min_signal_mv is the smallest of column 0's signal and
+       the three successive steps, and settling is taken against the level at the end of the column's slot.
+     - channel bench at every corner; pytest cases with crossed and repeated columns.
+   * - R13
+     - The reset slews at 10 nA, so a 100,000 e- hit is not cleared within one frame.
+     - none against a row
+     - None in the circuit. The datasheet will give the largest hit cleared within a frame.
+     - recovery bench's 30,000 e- case (overload_recovery row). The model and datasheet are not built yet.
+   * - R14
+     - The reset margin taken at OUT shows the Cf loop near 70 MHz and hardly the soft-reset loop near 4 MHz.
+     - the reset stability row would not show the soft-reset loop
+     - pm_reset_deg is the lower of the margin at OUT and that of the soft-reset path alone, opened at MA's
+       gate with Cf closed.
+     - stability bench at every corner; the run with twice the Z and MIR wiring is in the design notes.
+   * - R15
+     - The gain at ss left about 1 fF for IN-OUT and IN-HOLD coupling beyond the 0.8 fF estimate.
+     - the gain row on the extracted core at ss
+     - IN is kept away from OUT and HOLD. The extraction has 0.35 fF from IN to OUT and none to HOLD, so Cf's
+       plate was not reduced.
+     - gain row on the extracted core (both configurations).
+   * - R16
+     - At hot crossings the clamps MC1 and MC2 and the lvt pfets MG4 and the mux's column pfets leak
+       nanoamperes, and the frame after a 30,000 e- hit moved 5.46 mV (ff, res/cap high) and 3.7 mV (fs, 85 C,
+       1.62 V).
+     - an overload shifts its own and the other pixels' pedestals at hot corners
+     - MC1 and MC2 at L = 0.5, MG4 and the mux pfets at L = 1. The overload shift is a row of the project's
+       configuration, at most 5 mV at every corner.
+     - recovery bench (overload_recovery) at every corner and in ``make crossings``.
+
+Second review of the plan
+-------------------------
+
+Two more cases were found by reading the plan and the specification, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With the same charge in every pixel, a channel whose HOLD lines are crossed, or whose mux reads column 0
+       for every code, still reads about 15.5 or 13.6 mV at tt against the 11.53 mV function limit.
+     - the function rows did not check that the mux delivers the selected pixel
+     - The same as R12: unequal charges and the smallest step.
+     - channel bench at every corner; pytest cases with crossed and repeated columns.
+   * - 2
+     - In reset the loop opened at OUT crosses near 70 MHz, where the soft-reset path carries about 5 % of the
+       current through Cf, so a soft-reset loop with 10 degrees of margin would still read above 45.
+     - the reset stability row would not show the soft-reset loop
+     - The same as R14: the soft-reset path is also opened alone at MA's gate, and the lower margin is the
+       figure.
+     - stability bench at every corner.

@@ -10,8 +10,10 @@ layout: $(BUILD)/gds/pixel_core.gds
 
 $(BUILD)/gds/pixel_core.gds: layout/pixel_core.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_core.tcl > $(BUILD)/gds/pixel_core.log 2>&1 \
 	  || { tail -20 $(BUILD)/gds/pixel_core.log; exit 1; }
+	@! grep -i error $(BUILD)/gds/pixel_core.log || { rm -f $@; echo "magic reported an error; see $(BUILD)/gds/pixel_core.log"; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@; see $(BUILD)/gds/pixel_core.log"; exit 1; }
 
 layout-picture: doc/pixel_core_layout.png

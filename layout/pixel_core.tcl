@@ -3,14 +3,18 @@
 # writes $::env(GDS_OUT) (default build/gds/pixel_core.gds). Units are um, origin at the lower left.
 #
 # Floorplan, bottom to top:
-#   y  0 .. 18   MIMs: C_hold (HOLD over VSS) on the right; Cf, Cinj and C5 on the left, above the
+#   y  0 .. 18   MIMs: C_hold (HOLD over VSS) on the right; Cf and Cinj on the left, above the
 #                injection switch, which has its own little NMOS row, channel and PMOS.
-#   y 19 .. 22   NMOS row on a VSS tap rail.
-#   y 23 .. 32   routing channel: one m3 track a net, m2 drops from the devices.
-#   y 32 .. 36   PMOS row in one n-well, under a VDD tap rail.
-# IN has no track: MB's drain falls on m2 to an m4 spine at the left edge, which joins Cf, Cinj, M1's
-# gate and M8's drain above the channel's top track, a VSS shield. OUT and HOLD fall on m4 further
-# right, the injection nets sit at the bottom left under a VSS plate.
+#   y 19 .. 25   VSS rail, the low control channel (m3) and a VSS tap strip under an m3 shield.
+#   y 26 .. 35   NMOS row. Over its left part the soft reset's middle channel, its PMOS row, a VDD
+#                tap strip under an m3 shield and its own high control channel; over its right part
+#                the main middle channel and the PMOS row of the preamp, inverters and sample switch.
+#   y 35 .. 40   VDD tap strip, the high control channel and the VDD rail.
+# The soft reset is one cluster between M1 and the inverters. Its NMOS gates face the low channel and
+# its PMOS gates the cluster's high one, so RST, RSTB, PRESET, PRESETB and OUT reach it only from
+# beyond the tap strips. Z, MIR and GA stay between the rows: short tracks (Z on m3, GA on m4) and m2
+# columns from each NMOS terminal to the PMOS one over it.
+# IN has no track: an m4 spine at the left edge joins Cf, Cinj, M1's gate, MB's drain and M8's drain.
 
 # DEVICES: the only place for sizes. name model W L fingers drain gate source (nets as in the schematic;
 # the bulk is VSS for nfets and VDD for pfets). A size change is one line here.
@@ -50,28 +54,82 @@ set devices {
 }
 # MIMs: name W L top-plate bottom-plate centre of the capm
 set mims {
-    CF    1.4   1.4   IN    OUT   3.6  15.4
+    CF    1.5   1.5   IN    OUT   3.6  15.4
     CINJ  1     1     IN    PLATE 3.6  11.2
-    C5    3     3     OUT   VSS   13.0 14.6
     CHOLD 15.65 15.65 HOLD  VSS   30.0  9.4
 }
 
-# ROWS: left to right, with the gap in um before each device. MA and MB are one ABBA array (MAB).
-set nrow {MAB 2.0  M3 0.6  M4 0.5  MS1 0.5  MT 0.4  MS2 0.5  MI1 0.3  MI3 0.3  MP1 0.3  MP3 0.3  MG1 0.3  MG3 0.3  SM3 0.3  SM1 0.3}
-set prow {M1 2.0  M8 0.5  M7 0.4  MC2 0.4  MC1 0.3  M2 0.5  MI2 0.5  MI4 0.3  MP2 0.6  MG2 0.9  MG4 0.3  SM4 0.3  SM2 0.3}
+# ROWS: left to right, with the space in um before each device, whether drain and source swap sides
+# (flip 0: drain west), and the channels of gate, drain and source. lo, hic and hi are the control
+# channels, loc the soft reset's middle channel and main the right-hand one; VSS, VDD and VDDC go to
+# the tap strips, "-" is a terminal strapped on m1 to its neighbour's, "end" one wired by hand.
+# MA and MB are one ABBA array (MAB); M1 and M2 are multi-finger. PMOS of row c belong to the cluster.
+set nrow {
+    MAB 6.38 0 - - -
+    MP3 0.2 0 lo - lo
+    MG3 0.35 0 lo end end
+    MG1 0.2 1 lo lo -
+    MP1 0.2 1 lo - lo
+    MS1 0.2 0 lo end -
+    MS2 0.2 1 lo VDDC loc
+    MT  0.3 0 lo loc VSS
+    MI1 0.3 0 lo lo VSS
+    MI3 0.3 0 lo lo VSS
+    M3  0.3 0 main lo main
+    M4  0.3 0 main main VSS
+    SM3 0.3 0 main main VSS
+    SM1 0.3 1 main lo main
+}
+set prow {
+    M1  p 2.0 0 end hi VDD
+    M8  c 0.25 0 end end VDDC
+    M7  c 0.2 0 end end VDDC
+    MP2 c 0.2 1 hic end hic
+    MC2 c 0.2 0 hic - VDDC
+    MG4 c 0.3 1 hic end hic
+    MG2 c 0.2 0 hic - hic
+    MC1 c 0.2 0 hic end VDDC
+    MI2 p 0.3 0 hi end VDD
+    MI4 p 0.3 0 hi hi VDD
+    M2  p 0.3 0 main hi hi
+    SM4 p 0.3 0 main main VDD
+    SM2 p 0.3 1 main hi main
+}
+# m1 straps between neighbours' contacts: device terminal device terminal
+set straps {MAB 6 MP3 d  MG3 s MG1 s  MP1 d MS1 d  MS1 s MS2 s  MP2 d MC2 d  MG4 d MG2 d}
 set jnrow {JM1 2.2  JM2 0.6  JM3 0.6}
 set jprow {JM4 6.6}
 
-# Heights: bottom of the NMOS diffusions, top of the PMOS diffusions, and the tracks' first centre and pitch.
-set YN 19.9 ; set YT 22.9 ; set PITCH 0.7
+# HEIGHTS
+set YRN 19.05 ; set YLO 19.9           ;# VSS rail, first low track
+set YSN 24.8 ; set YN 25.8             ;# VSS strip, bottom of the NMOS diffusions
+set YLOC 27.4 ; set YMAIN 28.9         ;# first middle tracks (soft reset, right-hand)
+set LOCPITCH 0.8
+set YPC 29.8 ; set YSPC 30.8           ;# top of the cluster's PMOS diffusions, its VDD strip
+set YHIC 31.5                          ;# first track of the cluster's high channel
+set YP 34.4 ; set YSP 35.7             ;# top of the other PMOS diffusions, VDD strip
+set YHI 36.4 ; set YRP 40.05           ;# first high track, VDD rail
+set PITCH 0.7
 set YJN 1.4 ; set YJT 3.3
-# Tracks of the main channel (index from the bottom); nets far apart share one. The top one is a VSS
-# shield under IN's wire to M1 and M8.
+# Tracks (index from the row or the rail side). Nets on one index must not overlap in x.
 set tracks {
-    VCASN 0  NN 0  VBN 0  T 0  VG 0  VCASP 1  VBRST 1  VDD 1  VZ 1  GA 2  RSTB 3  SAMPLE 3  RST 4  Z 5
-    PRESET 6  OUT 7  VREF 8  PRESETB 9  SAMPLEB 9  MIR 10  HOLD 10  NP 11  VSS 12
+    lo   {VZ 0  VBRST 0  RSTB 1  RST 2  OUT 3  PRESETB 4  PRESET 5  VG 6}
+    loc  {Z 0  T 0  GA 1}
+    main {NN 0  HOLD 0  VCASN 1  SAMPLE 1  VBN 2  SAMPLEB 2  VCASP 3}
+    hic  {PRESETB 0  PRESET 1  RST 2  OUT 3  VG 4  VREF 5}
+    hi   {PRESETB 0  PRESET 1  RST 2  OUT 3  NP 4}
 }
 set jtracks {TP_HI 0  VTP 1  TP_LO 1  PLATE 2}
+# The middle tracks of the cluster alternate m3 and m4, which couple far less than two m3 tracks.
+set m4tracks {loc GA}
+# Where a short-gate cluster device sends a terminal past its gate pad, the terminal steps aside on
+# m1 and the gate via stays on the pad, off the m1 that carries the cluster's own nets.
+set jogged {MP3 MG1 MP1 MP2 MG2}
+# MC1 and MC2 (L = 0.5) leave their gate via on the pad and pass VDD over it on m2.
+set centered {MC1 MC2}
+# Switches between an inner net and another get short m1 pads at opposite ends of their contacts
+# instead of full stripes; on MG1 and MG2 GA's pad sits a little further from OUT's.
+set bare {MG1 MG2 MP1 MP2 MP3}
 
 # ---------------------------------------------------------------- helpers: paint by coordinates
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -100,16 +158,18 @@ foreach {name model w l nf d gate s} $devices {
     dict set dev $name [dict create model $model w $w l $l nf $nf d $d g $gate s $s]
 }
 proc p {name key} { return [dict get $::dev $name $key] }
+proc pfet {name} { return [string match pfet* [p $name model]] }
 proc place {name x y args} {
     set model sky130_fd_pr__[p $name model]
-    set cell [magic::gencell_makecell sky130::$model w [expr {[p $name w] / double([p $name nf])}] l [p $name l] nf [p $name nf] guard 0 {*}$args]
+    set extra [expr {$name in $::bare ? {viasrc 0 viadrn 0} : {}}]
+    set cell [magic::gencell_makecell sky130::$model w [expr {[p $name w] / double([p $name nf])}] l [p $name l] nf [p $name nf] guard 0 {*}$args {*}$extra]
     # the generator centres the cell's box: with one gate contact the diffusion sits off the origin
-    set shift [expr {[dict get $args topc] ? ([dict get $args botc] ? 0 : -0.155) : 0.18}]
+    set off [expr {[pfet $name] ? 0.18 : 0.155}]
+    set shift [expr {[dict get $args topc] ? ([dict get $args botc] ? 0 : -$off) : $off}]
     box 0 0 0 0
     getcell $cell child 0 0 parent [g $x]um [g [expr {$y - $shift}]]um
     identify X$name
 }
-proc pfet {name} { return [string match pfet* [p $name model]] }
 # contact offset from the centre of a one-finger device, and the gate pad offset beyond the diffusion
 proc dx {name} { return [expr {[p $name l]/2. + 0.145}] }
 proc gpad {name} { return [expr {[pfet $name] ? 0.32 : 0.275}] }
@@ -117,22 +177,34 @@ proc halfwidth {name} { return [expr {[dx $name] + ([p $name l] >= 0.8 ? 0.3 : 0
 
 set drops [dict create]
 set ends [dict create]
+# every m2 column, kept to check that columns of different nets stay apart
+set columns {}
+proc m2v {net x y1 y2} {
+    vwire m2 $x $y1 $y2 0.2
+    lappend ::columns [list $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+}
+proc trackvia {chan net x y} {
+    via2 $x $y
+    if {[dict exists $::m4tracks $chan] && [dict get $::m4tracks $chan] eq $net} {
+        via3 $x $y ; rect m3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+    }
+}
 # a drop: m2 from a terminal to the net's track, with a via2 on the track
 proc drop {net x y chan} {
     if {![dict exists $::chan_y $chan $net]} { dict lappend ::ends $net [list $x $y] ; return }
     set yt [dict get $::chan_y $chan $net]
-    vwire m2 $x $y $yt 0.2
+    m2v $net $x $y $yt
     # a drop beside another of its net joins that one's via on m2
     set near {}
     if {[dict exists $::drops "$chan $net"]} {
         foreach xo [dict get $::drops "$chan $net"] { if {abs($xo - $x) < 0.5} { set near $xo } }
     }
-    if {$near eq ""} { via2 $x $yt } else { rect m2 $near [expr {$yt - 0.19}] $x [expr {$yt + 0.19}] }
+    if {$near eq ""} { trackvia $chan $net $x $yt } else { rect m2 $near [expr {$yt - 0.19}] $x [expr {$yt + 0.19}] }
     dict lappend ::drops "$chan $net" $x
 }
 
-# One-finger device with its gate pad towards the channel and its sources on the rail side.
-# side n: NMOS below its channel (rail below), side p: PMOS above its channel (rail above).
+# One-finger device of the injection switch, with its gate pad towards the channel and its sources
+# on the rail side. side n: NMOS below its channel (rail below), side p: PMOS above its channel.
 proc simple {name x side rail chan {gateside w}} {
     set w [p $name w] ; set d [dx $name]
     if {$side eq "n"} {
@@ -145,7 +217,6 @@ proc simple {name x side rail chan {gateside w}} {
         set yr $::yrail($chan,p)
     }
     set yg [expr {$y0 + $sg * ($w/2. + [gpad $name])}]
-    # gate: pad widened to the left of the drain for short gates, a via in the pad for long ones
     if {[p $name l] >= 0.8} { set xg $x } else {
         set xg [expr {$gateside eq "w" ? $x - $d - 0.58 : $x + $d + 0.58}]
         hwire m1 $xg $x $yg 0.23
@@ -164,6 +235,84 @@ proc simple {name x side rail chan {gateside w}} {
     }
 }
 
+# Direction of a channel seen from a row: +1 up, -1 down.
+proc updir {row chan} {
+    switch -- $chan {
+        lo - VSS { return -1 }
+        hi - hic - VDD - VDDC { return 1 }
+        default { return [expr {$row eq "n" ? 1 : -1}] }
+    }
+}
+# Side of the gate via (-1 west, 1 east, 0 on the pad) and the sides whose terminals step aside.
+proc gate_side {row flip gchan dchan schan l {name ""}} {
+    set gdir [updir $row $gchan]
+    set out {}
+    foreach chan [expr {$flip ? [list $schan $dchan] : [list $dchan $schan]}] side {-1 1} {
+        if {$chan ni {- end} && [updir $row $chan] == $gdir} { lappend out $side }
+    }
+    if {$out eq {} || $l >= 0.8 || $name in $::centered} { return [list 0 {}] }
+    # the cluster's devices move the leaving terminal aside instead of the gate via
+    if {$name in $::jogged} { return [list 0 $out] }
+    return [list [expr {$out eq {1} ? -1 : 1}] {}]
+}
+# Extents west and east of a one-finger device's centre, its gate via included.
+proc extent {name side row flip gchan dchan schan} {
+    set d [dx $name]
+    lassign [gate_side $row $flip $gchan $dchan $schan [p $name l] $name] gs jogs
+    if {$gs == $side} { return [expr {$d + 0.76}] }
+    if {$side in $jogs} { return [expr {$d + 0.78}] }
+    return [expr {$d + 0.3}]
+}
+
+# One-finger device in the main rows. The gate pad faces its channel. A terminal that leaves on the
+# pad's side passes over it on m2, and either the gate's via or the terminal's moves beside the device.
+proc dev {name x row flip gchan dchan schan} {
+    set w [p $name w] ; set d [dx $name]
+    set gdir [updir $row $gchan]
+    set y0 [expr {$row eq "n" ? $::YN + $w/2. : ($row eq "c" ? $::YPC : $::YP) - $w/2.}]
+    place $name $x $y0 topc [expr {$gdir > 0}] botc [expr {$gdir < 0}]
+    set yg [expr {$y0 + $gdir * ($w/2. + [gpad $name])}]
+    lassign [gate_side $row $flip $gchan $dchan $schan [p $name l] $name] gs jogs
+    set xg [expr {$x + $gs * ($d + 0.58)}]
+    if {$gs != 0} { hwire m1 $xg $x $yg 0.23 }
+    if {$gchan ne "end"} { via1 $xg $yg h ; drop [p $name g] $xg $yg $gchan }
+    dict set ::term $name g [list $xg $yg]
+    set terms [expr {$flip ? {s d} : {d s}}]
+    foreach term $terms side {-1 1} {
+        set xt [expr {$x + $side * $d}]
+        set chan [expr {$term eq "d" ? $dchan : $schan}]
+        set net [p $name $term]
+        set dir [updir $row $chan]
+        set yv [expr {$dir == $gdir ? $y0 + $dir * max(0, $w/2. - 0.21) : $y0 + $dir * max(0.06, $w/2. - 0.21)}]
+        set ym $y0
+        if {$name in $::bare} {
+            set away [expr {$name in {MG1 MG2} ? 0.15 : 0.1}]
+            set ym [expr {$y0 + ($side in $jogs ? 0.1 * $gdir : -$away * $gdir)}]
+            at $xt $ym 0.17 ; paint mcon
+            rect m1 [expr {$xt - 0.145}] [expr {$ym - 0.115}] [expr {$xt + 0.145}] [expr {$ym + 0.115}]
+            set yv $ym
+        }
+        dict set ::term $name $term [list $xt $yv]
+        if {$chan in {- end}} continue
+        if {$side in $jogs} {
+            set xj [expr {$xt + $side * 0.55}]
+            hwire m1 $xt $xj $ym 0.23
+            set xt $xj ; set yv $ym
+        }
+        if {$chan in {VSS VDD VDDC}} {
+            set ys [expr {$chan eq "VSS" ? $::YSN : ($chan eq "VDD" ? $::YSP : $::YSPC)}]
+            if {$dir != $gdir && (($row eq "n") == ($chan eq "VSS"))} {
+                vwire m1 $xt $y0 $ys 0.23
+            } else {
+                via1 $xt $yv ; m2v $net $xt $yv $ys ; via1 $xt $ys
+            }
+            continue
+        }
+        via1 $xt $yv
+        drop $net $xt $yv $chan
+    }
+}
+
 # ---------------------------------------------------------------- start
 cellname create pixel_core
 load pixel_core
@@ -172,16 +321,25 @@ set W 40.0
 
 # track heights
 set chan_y [dict create]
-foreach {net k} $tracks { dict set chan_y main $net [expr {$YT + $k * $PITCH}] }
+foreach {chan list} $tracks {
+    foreach {net k} $list {
+        switch $chan {
+            lo { set y [expr {$YLO + $k * $PITCH}] }
+            loc { set y [expr {$YLOC + $k * $LOCPITCH}] }
+            hic { set y [expr {$YHIC + $k * $PITCH}] }
+            main { set y [expr {$YMAIN + $k * $PITCH}] }
+            hi { set y [expr {$YHI + $k * $PITCH}] }
+        }
+        dict set chan_y $chan $net $y
+    }
+}
 foreach {net k} $jtracks { dict set chan_y inj $net [expr {$YJT + $k * $PITCH}] }
-set maxk 0 ; foreach {net k} $tracks { set maxk [expr {max($maxk,$k)}] }
-set YP [expr {$YT + $maxk * $PITCH + 3.4}]
 set jmaxk 0 ; foreach {net k} $jtracks { set jmaxk [expr {max($jmaxk,$k)}] }
 set YJP [expr {$YJT + $jmaxk * $PITCH + 2.2}]
-array set ybase [list main,n $YN main,p $YP inj,n $YJN inj,p $YJP]
-array set yrail [list main,n [expr {$YN - 0.85}] main,p [expr {$YP + 0.75}] inj,n [expr {$YJN - 0.85}] inj,p [expr {$YJP + 0.75}]]
+array set ybase [list inj,n $YJN inj,p $YJP]
+array set yrail [list inj,n [expr {$YJN - 0.85}] inj,p [expr {$YJP + 0.75}]]
 
-# ---------------------------------------------------------------- rails and taps
+# ---------------------------------------------------------------- rails, strips and taps
 # A tap rail: m1 over a row of tap contacts (psc on VSS in the substrate, nsc on VDD in the n-well).
 proc tap_rail {x1 x2 y kind} {
     rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -190,14 +348,22 @@ proc tap_rail {x1 x2 y kind} {
     rect li [expr {$x1 + 0.14}] [expr {$y - 0.085}] [expr {$x2 - 0.14}] [expr {$y + 0.085}]
     rect mcon [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
 }
-tap_rail 0.7 [expr {$W - 0.3}] $yrail(main,n) p
-tap_rail 0.7 [expr {$W - 0.3}] $yrail(main,p) n
-hwire m1 0.15 0.8 $yrail(main,p) 0.5
-rect nwell 0.4 [expr {$YP - 3.3}] [expr {$W}] [expr {$yrail(main,p) + 0.45}]
+tap_rail 0.7 [expr {$W - 0.3}] $YRN p
+tap_rail 0.7 [expr {$W - 0.3}] $YSN p
+tap_rail 0.7 [expr {$W - 0.3}] $YSP n
+tap_rail 0.7 [expr {$W - 0.3}] $YRP n
+hwire m1 0.15 0.8 $YRP 0.5
+rect nwell 0.4 [expr {$YPC - 1.4}] $W [expr {$YRP + 0.45}]
+# strips tied to the rails at both ends
+foreach x {0.95 39.45} {
+    vwire m1 $x $YRN $YSN 0.3
+    vwire m1 $x $YSP $YRP 0.3
+}
 
-# ---------------------------------------------------------------- main NMOS row
+# ---------------------------------------------------------------- NMOS row
+set term [dict create]
 set x 0.0
-foreach {name gap} $nrow {
+foreach {name gap flip gchan dchan schan} $nrow {
     if {$name eq "MAB"} {
         # ABBA: dummy A B B A dummy, fingers of W/2; contacts MIR MIR Z IN Z MIR MIR; dummies all on MIR
         set x [expr {$x + $gap + 2.7}] ; set xab $x
@@ -212,34 +378,46 @@ foreach {name gap} $nrow {
         set ylo [expr {$YN - 0.25}]
         rect li [expr {$xc(3) - 0.085}] [expr {$ylo - 0.15}] [expr {$xc(3) + 0.085}] [expr {$YN + 0.1}]
         at $xc(3) $ylo 0.17 ; paint mcon
-        foreach i {1 5} { at $xc($i) $y0 0.17 ; paint mcon }
-        # Every MIR and Z contact drops to its track: nothing of MIR runs under the row beside IN's via.
+        # MIR contacts 1 and 5 join the outer ones on li under the dummy gates
+        foreach {i j} {0 1 5 6} {
+            rect li [expr {$xc($i) - 0.085}] [expr {$YN - 0.25}] [expr {$xc($j) + 0.085}] [expr {$YN + 0.1}]
+        }
         foreach {cc ff} {0 0 6 5} {
             vwire m1 $xc($cc) $y0 $yg 0.23
             hwire m1 $xc($cc) $xf($ff) $yg 0.23
         }
         # B gates (fingers 2 and 3) joined on m1
         hwire m1 $xf(2) $xf(3) $yg 0.23
-        via1 $xf(2) $yg h ; drop [p MB g] $xf(2) $yg main
-        foreach i {1 4} { via1 $xf($i) $yg h ; drop [p MA g] $xf($i) $yg main }
-        via1 $xc(3) $ylo ; drop [p MB d] $xc(3) $ylo main
-        via1 $xc(2) $y0 ; drop [p MA s] $xc(2) $y0 main
-        via1 $xc(4) $y0 ; drop [p MA s] $xc(4) $y0 main
-        foreach i {0 1 5 6} { via1 $xc($i) $y0 ; drop [p MA d] $xc($i) $y0 main }
+        via1 $xf(2) $yg h ; drop [p MB g] $xf(2) $yg hic
+        foreach i {1 4} { via1 $xf($i) $yg h ; drop [p MA g] $xf($i) $yg loc }
+        via1 $xc(3) $ylo ; set xmb $xc(3) ; set ymb $ylo
+        foreach i {2 4} { via1 $xc($i) $y0 ; drop [p MA s] $xc($i) $y0 loc }
+        # MIR leaves on columns from the outer contacts
+        dict set term MAB 0 [list $xc(0) $y0]
+        dict set term MAB 6 [list $xc(6) $y0]
+        set xdev(MAB) $x
         set x [expr {$x + 2.7}]
         continue
     }
-    set hw [halfwidth $name]
-    set x [expr {$x + $gap + $hw}]
-    simple $name $x n VSS main
+    set x [expr {$x + $gap + [extent $name -1 n $flip $gchan $dchan $schan]}]
+    dev $name $x n $flip $gchan $dchan $schan
     set xdev($name) $x
-    set x [expr {$x + [dx $name] + 0.4}]
+    set x [expr {$x + [extent $name 1 n $flip $gchan $dchan $schan]}]
 }
 puts "NMOS row ends at $x"
 
-# ---------------------------------------------------------------- main PMOS row
+# ---------------------------------------------------------------- PMOS rows
+# Where a cluster PMOS shares a net with the NMOS below, it sits over it so that one column joins them.
+set align [dict create]
+dict set align M8 [lindex [dict get $term MAB 0] 0]
+dict set align MI2 $xdev(MI1)
+dict set align MI4 $xdev(MI3)
 set x 0.0
-foreach {name gap} $prow {
+foreach {name row gap flip gchan dchan schan} $prow {
+    switch $name {
+        MG4 { dict set align MG4 $xdev(MG3) }
+        MC1 { dict set align MC1 [expr {$xdev(MP1) + [dx MP1] + [dx MC1]}] }
+    }
     if {$name eq "M1" || $name eq "M2"} {
         # multi-finger: fingers of W/nf, gate pads joined on m1 below, one via
         set nf [p $name nf] ; set w [expr {double([p $name w]) / $nf}] ; set l [p $name l] ; set pf [expr {$l + 0.29}]
@@ -250,45 +428,106 @@ foreach {name gap} $prow {
         for {set i 0} {$i <= $nf} {incr i} { set xc($i) [expr {$x + ($i - $nf/2.) * $pf}] }
         set xg0 [expr {$x - ($nf - 1) / 2. * $pf}] ; set xg1 [expr {$x + ($nf - 1) / 2. * $pf}]
         hwire m1 $xg0 $xg1 $yg 0.23
-        if {[dict exists $chan_y main [p $name g]]} {
-            via1 $xg0 $yg h ; drop [p $name g] $xg0 $yg main
-        } else {
+        if {$gchan eq "end"} {
             dict lappend ends [p $name g] [list $xg0 $yg]
+        } else {
+            via1 $xg0 $yg h ; drop [p $name g] $xg0 $yg $gchan
         }
-        # contacts alternate: even ones on one net, odd on the other
+        # contacts alternate: odd ones on the drain, even ones on the source
         for {set i 0} {$i <= $nf} {incr i} {
+            set chan [expr {$i % 2 ? $dchan : $schan}]
             set net [expr {$i % 2 ? [p $name d] : [p $name s]}]
-            if {$name eq "M2"} { set net [expr {$i % 2 ? [p $name d] : [p $name s]}] }
-            if {$net eq "VDD"} {
-                vwire m1 $xc($i) $y0 $yrail(main,p) 0.23
+            set yv [expr {$YP - 0.21}]
+            dict set term $name $i [list $xc($i) $yv]
+            if {$chan eq "VDD"} {
+                vwire m1 $xc($i) $y0 $YSP 0.23
             } else {
-                set yv [expr {$y0 - $w/2. + 0.21}]
-                via1 $xc($i) $yv ; drop $net $xc($i) $yv main
+                via1 $xc($i) $yv ; drop $net $xc($i) $yv $chan
             }
         }
         set xdev($name) $x
         set x [expr {$x + $half}]
         continue
     }
-    set hw [halfwidth $name]
-    if {$name eq "M8"} {
-        # gate pad to the east, so that MIR stays on the far side of IN's drain
-        set x [expr {$x + $gap + [dx $name] + 0.4}]
-        simple $name $x p VDD main e
-        set xdev($name) $x
-        set x [expr {$x + $hw}]
-        continue
+    set x [expr {$x + $gap + [extent $name -1 p $flip $gchan $dchan $schan]}]
+    if {[dict exists $align $name]} {
+        set xa [dict get $align $name]
+        if {$xa < $x - 0.001} { error "$name needs [expr {$x - $xa}] um more room to sit at $xa" }
+        set x $xa
     }
-    set x [expr {$x + $gap + $hw}]
-    simple $name $x p VDD main
+    dev $name $x $row $flip $gchan $dchan $schan
     set xdev($name) $x
-    set x [expr {$x + [dx $name] + 0.4}]
+    set x [expr {$x + [extent $name 1 p $flip $gchan $dchan $schan]}]
 }
 puts "PMOS row ends at $x"
 
-# MS2's drain is VDD: one more drop, from MI2's source above it, makes the VDD track a wire to the rail.
-via1 [expr {$xdev(MI2) + [dx MI2]}] [expr {$YP - [p MI2 w] + 0.21}]
-drop VDD [expr {$xdev(MI2) + [dx MI2]}] [expr {$YP - [p MI2 w] + 0.21}] main
+# ---------------------------------------------------------------- straps and columns
+foreach {da ta db tb} $straps {
+    lassign [dict get $term $da $ta] xa ya
+    lassign [dict get $term $db $tb] xb yb
+    set y [expr {$da eq "MAB" || ![pfet $da] ? $YN + 0.21 : $YPC - 0.21}]
+    if {$db in $bare} { set y $yb }
+    if {$da in $bare} { set y $ya }
+    hwire m1 $xa $xb $y 0.23
+}
+# a column: m2 from an NMOS terminal up to a PMOS one, with vias at both ends and on the tracks it
+# meets. Its NMOS via sits high on the contact, clear of a gate via under the row.
+set YCOL [expr {$YN + 0.3}]
+proc column {net x y1 y2 args} {
+    via1 $x $y1 ; via1 $x $y2 h
+    m2v $net $x $y1 $y2
+    foreach chan $args {
+        trackvia $chan $net $x [dict get $::chan_y $chan $net]
+        dict lappend ::drops "$chan $net" $x
+    }
+}
+
+# MIR: one m1 bar under the mirror joins M8's and M7's gates, M7's drain and MP2's drain; columns
+# drop from it to MAB's outer contacts (contact 6 is strapped to MP3).
+lassign [dict get $term M8 g] xg8 ybar
+lassign [dict get $term M7 d] xd7 yd7
+lassign [dict get $term MP2 d] xd2 yd2
+lassign [dict get $term MAB 0] xc0 yc0
+lassign [dict get $term MAB 6] xc6 yc6
+hwire m1 $xg8 [expr {max($xc6, $xd2)}] $ybar 0.26
+foreach xd [list $xd7 $xd2] { vwire m1 $xd [expr {$YPC - 0.21}] $ybar 0.23 }
+column MIR $xc0 $yc0 $ybar
+column MIR $xc6 $yc6 $ybar
+# GA: the straps of MG3 and MG1 and of MG4 and MG2 joined where they overlap
+set x1 [expr {max([lindex [dict get $term MG3 s] 0], [lindex [dict get $term MG4 d] 0])}]
+set x2 [expr {min([lindex [dict get $term MG1 s] 0], [lindex [dict get $term MG2 d] 0])}]
+set xga [expr {($x1 + $x2) / 2.}]
+if {$xga < $x1 || $xga > $x2} { error "GA column at $xga is off the straps ($x1 .. $x2)" }
+column GA $xga [lindex [dict get $term MG1 s] 1] [lindex [dict get $term MG2 d] 1] loc
+# Z: MC1's drain over the strap of MP1 and MS1
+lassign [dict get $term MC1 d] xz yz
+column Z $xz $YCOL $yz loc
+# VREF: MG3's drain moves on m1 under MG4's source, which rises to the high track
+lassign [dict get $term MG4 s] xv yv
+lassign [dict get $term MG3 d] xv3 yv3
+hwire m1 $xv $xv3 $yv3 0.23
+column VREF $xv $yv3 $yv
+
+# ---------------------------------------------------------------- jogs between the channels
+# RST, PRESET, OUT, VG and PRESETB run in more than one control channel; each joins its tracks on
+# an m2 column over MT's long gate. PRESETB and RSTB also leave the inverters on their drains' columns.
+foreach {net dx chans} {RST -1.7 {lo hic hi} PRESET -1.0 {lo hic hi} OUT 0.5 {lo hic hi} VG 1.2 {lo hic} PRESETB 1.9 {hic hi}} {
+    set xj [expr {$xdev(MT) + $dx}]
+    set ys {}
+    foreach chan $chans {
+        set y [dict get $chan_y $chan $net]
+        lappend ys $y
+        via2 $xj $y
+        dict lappend drops "$chan $net" $xj
+    }
+    m2v $net $xj [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+foreach {lower upper} {MI1 MI2 MI3 MI4} {
+    lassign [dict get $term $lower d] xl yl
+    lassign [dict get $term $upper d] xu yu
+    if {$upper eq "MI2"} { via1 $xu $yu }
+    m2v [p $lower d] $xl $yl $yu
+}
 
 # ---------------------------------------------------------------- injection switch (bottom left)
 tap_rail 0.7 18.6 $yrail(inj,n) p
@@ -301,18 +540,68 @@ foreach {name gap} $jnrow {
     simple $name $x n VSS inj
     set x [expr {$x + [dx $name] + 0.4}]
 }
-simple JM4 [expr {$xdev(MC1) * 0 + 7.0}] p VDD inj
+simple JM4 7.0 p VDD inj
 
 # ---------------------------------------------------------------- tracks
+# HOLD's track reaches over C_hold's plate for its drop
+dict lappend drops "main HOLD" 36.5
+set spans [dict create]
 foreach key [dict keys $drops] {
     lassign $key chan net
     set xs [dict get $drops $key]
     set yt [dict get $chan_y $chan $net]
     set x1 [tcl::mathfunc::min {*}$xs] ; set x2 [tcl::mathfunc::max {*}$xs]
-    # at least 0.72 um of m3 (its minimum area)
-    set grow [expr {max(0.19, (0.72 - ($x2 - $x1)) / 2.)}]
+    # at least 0.72 um of m3 (its minimum area), 0.8 um of m4
+    set grow [expr {max(0.19, (0.8 - ($x2 - $x1)) / 2.)}]
+    if {[dict exists $m4tracks $chan] && [dict get $m4tracks $chan] eq $net} {
+        hwire m4 [expr {$x1 - $grow}] [expr {$x2 + $grow}] $yt 0.3
+        continue
+    }
     hwire m3 [expr {$x1 - $grow}] [expr {$x2 + $grow}] $yt 0.34
+    dict lappend spans "$chan $yt" [list [expr {$x1 - $grow}] [expr {$x2 + $grow}] $net]
 }
+# columns of different nets must leave room between them, more where a via's pad ends one
+proc within {y lo hi} { return [expr {$y > $lo - 0.33 && $y < $hi + 0.33}] }
+foreach a $columns {
+    foreach b $columns {
+        lassign $a na xa a1 a2 ; lassign $b nb xb b1 b2
+        if {$na eq $nb || $xa > $xb} continue
+        set gap [expr {$xb - $xa}]
+        set overlap [expr {$a1 < $b2 + 0.14 && $b1 < $a2 + 0.14}]
+        set pads [expr {[within $a1 $b1 $b2] || [within $a2 $b1 $b2] || [within $b1 $a1 $a2] || [within $b2 $a1 $a2]}]
+        if {($overlap && $gap < 0.34) || ($pads && $gap < 0.38)} {
+            error "m2 columns of $na and $nb too close at x $xa $xb"
+        }
+    }
+}
+# nets sharing an index must leave room between them
+dict for {key list} $spans {
+    set list [lsort -real -index 0 $list]
+    for {set i 1} {$i < [llength $list]} {incr i} {
+        lassign [lindex $list [expr {$i - 1}]] a1 a2 an
+        lassign [lindex $list $i] b1 b2 bn
+        if {$b1 - $a2 < 0.3} { error "tracks $an and $bn overlap at $key" }
+    }
+}
+
+# ---------------------------------------------------------------- shields
+# VSS over the NMOS strip and VDD over the cluster's PMOS strip, both on m3, keep the control tracks'
+# field off the cluster's rows; a VSS wall at the west end keeps it off IN's via stacks.
+set xshield 1.6
+stack12 $xshield $YRN
+foreach layer {m1 m3} { vwire $layer $xshield $YRN 31.0 0.3 }
+vwire m2 $xshield $YSN 31.0 0.3 ; stack12 $xshield $YSN
+lassign [dict get $term MT s] xse
+hwire m3 [expr {$xshield - 0.15}] [expr {$xse + 0.2}] $YSN 0.34
+via2 $xse $YSN
+set xpw [expr {$xdev(M8) - 0.5}]
+lassign [dict get $term MS2 d] xpe
+tap_rail [expr {$xpw - 0.2}] [expr {$xpe + 0.3}] $YSPC n
+hwire m3 [expr {$xpw - 0.2}] [expr {$xpe + 0.2}] $YSPC 0.34
+stack12 $xpw $YSPC ; via2 $xpe $YSPC
+# MC1's source lands next to MS2's drain on the strip
+hwire m2 [expr {$xdev(MC1) + [dx MC1] + 0.55}] $xpe $YSPC 0.36
+foreach x [list $xpw $xpe] { vwire m1 $x $YSPC $YSP 0.3 }
 
 # ---------------------------------------------------------------- MIMs through the kit's generator
 foreach {name w l top bot cx cy} $mims {
@@ -327,58 +616,50 @@ proc top_edge {name side} {
     switch $side { n { return [expr {$cy + $l/2. - 0.2}] } s { return [expr {$cy - $l/2. + 0.2}] } w { return [expr {$cx - $w/2. + 0.2}] } e { return [expr {$cx + $w/2. - 0.2}] } }
 }
 
-
 # ---------------------------------------------------------------- wires to the MIMs, supplies, ports
-# IN: an m4 spine at the left edge, from Cinj up to M8's drain. MB's drain falls on m2 past the VSS rail
-# and joins it west of Cf. M1's gate bar runs west on m1 to it, M8's drain on m2 along the top of
-# the PMOS row. Its via stacks sit east of the spine, clear of the VDD m2 at x = 0.35.
+# IN: an m4 spine at the left edge, from Cinj up to M1's gate. MB's drain falls on m2 through the VSS
+# strip and runs west under it to the spine. M1's gate bar runs west on m1 to it, M8's drain on m4
+# under M1.
 set xin 0.55 ; set xstack 0.85
-# ends of IN in placement order: MB's drain, M1's gate, M8's drain
-lassign [lindex [dict get $ends IN] 0] xmb ymb
-lassign [lindex [dict get $ends IN] 1] xm1 ym1
-lassign [lindex [dict get $ends IN] 2] xm8 ym8
-set ylow 18.4
-vwire m4 $xin [expr {[lindex $mim(CINJ) 3] - 0.3}] [expr {$ym8 + 0.16}] 0.3
+lassign [lindex [dict get $ends IN] 0] xm1 ym1
+lassign [dict get $term M8 d] xm8 ym8
+set ylow [expr {$YSN - 0.8}]
+vwire m4 $xin [expr {[lindex $mim(CINJ) 3] - 0.3}] [expr {max($ym8, $ym1) + 0.16}] 0.3
 foreach c {CF CINJ} {
     set yc [lindex $mim($c) 3]
     hwire m4 [expr {$xin - 0.15}] [expr {[top_edge $c w] + 0.1}] $yc 0.3
 }
 vwire m2 $xmb $ylow $ymb 0.2
 hwire m2 $xstack $xmb $ylow 0.2
+# a VSS column under the strip keeps MP3's PRESET drop off MB's drain
+set xguard [expr {($xmb + [lindex [dict get $term MP3 g] 0]) / 2.}]
+m2v VSS $xguard [expr {$ylow - 0.8}] $YSN ; via1 $xguard $YSN
 via2 $xstack $ylow ; via3 $xstack $ylow ; rect m3 [expr {$xstack - 0.21}] [expr {$ylow - 0.3}] [expr {$xstack + 0.21}] [expr {$ylow + 0.3}]
 via1 $xstack $ym1 h ; via2 $xstack $ym1 ; via3 $xstack $ym1 ; rect m3 [expr {$xstack - 0.21}] [expr {$ym1 - 0.3}] [expr {$xstack + 0.21}] [expr {$ym1 + 0.3}]
 hwire m1 $xstack $xm1 $ym1 0.23
-via2 $xstack $ym8 ; via3 $xstack $ym8 ; rect m3 [expr {$xstack - 0.21}] [expr {$ym8 - 0.3}] [expr {$xstack + 0.21}] [expr {$ym8 + 0.3}]
-hwire m2 $xstack $xm8 $ym8 0.2
+via1 $xm8 $ym8 ; via2 $xm8 $ym8 ; via3 $xm8 $ym8 ; rect m3 [expr {$xm8 - 0.21}] [expr {$ym8 - 0.3}] [expr {$xm8 + 0.21}] [expr {$ym8 + 0.3}]
+hwire m4 [expr {$xin - 0.15}] [expr {$xm8 + 0.16}] $ym8 0.32
 
-# The VSS shield: a wall of m1 to m3 from the NMOS rail up the channel's west end, then m3 along the
-# top track past M1.
-set xshield 1.6
-set yshield [dict get $chan_y main VSS]
-stack12 $xshield $yrail(main,n)
-foreach layer {m1 m2 m3} { vwire $layer $xshield $yrail(main,n) [expr {$yshield + 0.17}] 0.3 }
-hwire m3 [expr {$xshield - 0.15}] [expr {$xm8 + 0.8}] $yshield 0.34
-
-# OUT: from its track down on m4 to C5's top plate; Cf's bottom plate joins it on m4.
-set yout [dict get $chan_y main OUT]
-via3 13.0 $yout
-vwire m4 13.0 [expr {[top_edge C5 n] - 0.1}] [expr {$yout + 0.16}] 0.3
-hwire m4 [expr {[bot_x CF] - 0.2}] [expr {[top_edge C5 w] + 0.1}] [lindex $mim(CF) 3] 0.3
+# OUT: from its low track down on m4 and west to Cf's bottom plate.
+set yout [dict get $chan_y lo OUT]
+set xout 17.0
+set ycf [lindex $mim(CF) 3]
+via3 $xout $yout
+vwire m4 $xout [expr {$ycf - 0.15}] [expr {$yout + 0.16}] 0.3
+hwire m4 [expr {[bot_x CF] - 0.2}] [expr {$xout + 0.15}] $ycf 0.3
 # HOLD: from its track down on m4 to the hold capacitor's top plate.
 set yhold [dict get $chan_y main HOLD]
-via3 35.0 $yhold
-vwire m4 35.0 [expr {[top_edge CHOLD n] - 0.1}] [expr {$yhold + 0.16}] 0.3
+set xhold 36.5
+via3 $xhold $yhold
+vwire m4 $xhold [expr {[top_edge CHOLD n] - 0.1}] [expr {$yhold + 0.16}] 0.3
 # PLATE: from its track up on m3 into Cinj's bottom plate.
 set yplate [dict get $chan_y inj PLATE]
 set xpl [expr {[lindex $mim(CINJ) 2] + 0.2}]
 hwire m3 [expr {$xpl - 0.2}] [expr {$xpl + 0.2}] $yplate 0.3
 vwire m3 $xpl $yplate [expr {[lindex $mim(CINJ) 3] - 0.5}] 0.4
 
-# VSS: the bottom plates of C5 and C_hold rise on m3 to the row's tap rail; the switch's rail
-# joins C_hold's bottom plate on m3.
-set yvss $yrail(main,n)
-foreach x {12.0 15.0} { vwire m3 $x [expr {[lindex $mim(C5) 3] + 1.2}] [expr {$yvss + 0.2}] 0.4 ; stack12 $x $yvss }
-foreach x {23.0 27.0 31.0 35.0 38.5} { vwire m3 $x 16.5 [expr {$yvss + 0.2}] 0.4 ; stack12 $x $yvss }
+# VSS: C_hold's bottom plate rises on m3 to the row's tap rail; the switch's rail joins it on m3.
+foreach x {23.0 27.0 31.0 35.0 38.5} { vwire m3 $x 16.5 [expr {$YRN + 0.2}] 0.4 ; stack12 $x $YRN }
 hwire m1 18.4 21.0 $yrail(inj,n) 0.5
 stack12 20.6 $yrail(inj,n)
 rect m3 20.4 [expr {$yrail(inj,n) - 0.2}] 23.0 2.0
@@ -387,23 +668,19 @@ rect m3 20.4 [expr {$yrail(inj,n) - 0.2}] 23.0 2.0
 hwire m2 0.7 20.6 9.0 0.4
 via2 20.4 9.0
 rect m3 20.2 8.8 22.2 9.2
-# VDD: the switch's PMOS rail takes VDD on m2 along the left edge from the row's rail.
-vwire m2 0.35 [expr {$yrail(inj,p) - 0.2}] [expr {$yrail(main,p) + 0.2}] 0.3
+# VDD: the switch's PMOS rail takes VDD on m2 along the left edge from the top rail.
+vwire m2 0.35 [expr {$yrail(inj,p) - 0.2}] [expr {$YRP + 0.2}] 0.3
 via1 0.35 $yrail(inj,p) h
-via1 0.35 $yrail(main,p) h
+via1 0.35 $YRP h
 
 # ports, on metal in this cell
-foreach net {VBN VCASN VCASP VBRST VREF VZ VG RST PRESET SAMPLE OUT HOLD} {
-    set xs [dict get $drops "main $net"]
-    port_label $net m3 [tcl::mathfunc::min {*}$xs] [dict get $chan_y main $net]
-}
-foreach net {VTP TP_HI} {
-    set xs [dict get $drops "inj $net"]
-    port_label $net m3 [tcl::mathfunc::min {*}$xs] [dict get $chan_y inj $net]
+foreach {chan net} {lo VBRST lo RST lo PRESET lo OUT lo VZ lo VG main VBN main VCASN main VCASP main SAMPLE main HOLD hic VREF inj VTP inj TP_HI} {
+    set xs [dict get $drops "$chan $net"]
+    port_label $net m3 [tcl::mathfunc::min {*}$xs] [dict get $chan_y $chan $net]
 }
 port_label IN m4 $xin 25.0
-port_label VDD m1 2.0 $yrail(main,p)
-port_label VSS m1 2.0 $yrail(main,n)
+port_label VDD m1 2.0 $YRP
+port_label VSS m1 2.0 $YRN
 
 # ---------------------------------------------------------------- write
 set out [expr {[info exists ::env(GDS_OUT)] ? $::env(GDS_OUT) : "build/gds/pixel_core.gds"}]

@@ -37,11 +37,7 @@ C {lab_pin.sym} 20 80 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 50 0 0 {name=l16 lab=VSS}
 T {long L: high output resistance} 60 40 0 0 0.2 0.2 {}
 T {FEEDBACK CAPACITOR} 380 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -250 0 0 {name=C1 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -250 0 0 {name=C1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -280 0 0 {name=l17 lab=IN}
 C {lab_pin.sym} 400 -220 0 0 {name=l18 lab=FB}
-T {4.8 fF, bottom plate on FB, tied to OUT above} 420 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -250 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 -280 0 0 {name=l25 lab=OUT}
-C {lab_pin.sym} 560 -220 0 0 {name=l26 lab=VSS}
-T {20 fF: margin against M2 source pole} 580 -260 0 0 0.2 0.2 {}
+T {5.4 fF: with 0.37 fF of wiring, keeps the soft-reset loop's margin at ff} 420 -260 0 0 0.2 0.2 {}
