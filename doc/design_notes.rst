@@ -171,7 +171,8 @@ IN's m4 spine, and the injection switches in a small row of their own behind a g
 - The same layout had 14.7, 12.6 and 10.7 fF of wiring on MIR, MA's gate and Z, with 2.6 fF from Z to RST, because
   every net ran on a full-width channel track. A 3000 e- hit took 840 to 950 ns to settle and the frame after a
   30,000 e- hit was 16 to 232 mV off at the crossings. The soft-reset cluster brought the three nets to 3.0 to
-  3.4 fF with under 0.1 fF to any control net, and the overload shift to 0.5 to 0.8 mV at tt, ss and ff.
+  3.4 fF with under 0.1 fF to any control net, and the overload shift to 0.37, 1.35 and 0.32 mV at tt, ss and ff
+  (CI run of this revision, with Cf at 1.5 um).
 - Stacked m3 tracks coupled 100 to 220 aF/um, so Z runs on m3 and MA's gate on m4. Via offsets on the short
   switch gates ran along the local m1 straps and coupled 0.11 to 0.15 fF to RST and PRESET; the leaving terminal
   now steps aside on m1.
@@ -273,7 +274,8 @@ cap_mim_m3_1 were run (injection bench, ``--samples 0``):
      - reference
      - 29.8 %
      - 25.0 %
-   * - 3: the 1 x 1 um plate as drawn, with its 0.21 fF of extracted wiring between IN and the plate
+   * - 3: the 1 x 1 um plate as drawn in the first layout, with 0.21 fF of extracted wiring between IN and the
+       plate
      - extraction
      - 2.84 %
      - 28.07 %
@@ -281,8 +283,116 @@ cap_mim_m3_1 were run (injection bench, ``--samples 0``):
 
 The third is the best figure. Its wiring share carries no cap corner in the extraction, which is why it moves
 less; a metal capacitor built on purpose to dilute the MIM further would pass only for that reason, so it was not
-tried. The row stays binding, measured at every corner, and pending with the third attempt's figure.
+tried. The final layout gives 0.22, 28.80 and 23.26 % at tt, ss and ff (CI run of this revision, Cinj at typical
+2.850 fF). The row stays binding, measured at every corner, and pending with these figures.
 
 The bench also takes a 3000 e- step: column 0 is injected in frame 4 while column 3 takes a 3000 e- sensor hit.
-On the extraction the mismatch there is 0.13 % at tt against 2.84 % at 600 e-, so about 17 e- of the 600 e-
-injection is a fixed charge from the plate's switching edge rather than a gain error.
+On the first layout the mismatch at tt was 0.13 % at 3000 e- against 2.84 % at 600 e-, so about 17 e- of the
+600 e- injection was a fixed charge rather than a gain error. On the final layout the two are 0.007 % and 0.22 %.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest benches once at ten crossings of the ranges, from
+``crossings/crossings.toml`` (kept out of ``signoff/``, so CI does not run it), with the pixel core extracted.
+Passives are typical unless the name says otherwise. The last run, on this revision, gave (``crossings/results.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (mV/fC)
+     - INL (%)
+     - recovery (mV)
+     - overload (mV)
+     - injection (%)
+     - pm acq / reset (degrees)
+     - start-up (us)
+   * - ss, -20 C, 1.98 V
+     - 160.9
+     - 0.152
+     - 0.011
+     - 0.080
+     - 0.04
+     - 93.1 / 52.2
+     - 4.28
+   * - ss, 85 C, 1.62 V
+     - 156.1
+     -
+     - 0.075
+     - 0.600
+     -
+     - 95.5 / 52.6
+     - 5.13
+   * - ff, 85 C, 1.62 V
+     - 158.4
+     -
+     - 0.122
+     - 0.688
+     -
+     - 92.2 / 54.7
+     - 4.69
+   * - ff, -20 C, 1.98 V
+     - 160.8
+     -
+     - 0.035
+     - 0.438
+     -
+     - 90.5 / 53.7
+     - 4.20
+   * - ss, res/cap low
+     - 194.2
+     - 0.106
+     - 0.021
+     - 0.199
+     - 23.24 (missed)
+     - 98.7 / 45.8
+     - 4.90
+   * - ff, res/cap high
+     - 131.5
+     - 0.167
+     - 0.022
+     - 0.042
+     - 28.76 (missed)
+     - 90.2 / 59.9
+     - 5.51
+   * - tt, res/cap high
+     - 130.9
+     -
+     - 0.045
+     - 0.828
+     -
+     - 92.4 / 58.1
+     - 5.10
+   * - tt, res/cap low
+     - 197.0
+     -
+     - 0.188
+     - 0.375
+     -
+     - 92.5 / 46.7
+     - 3.96
+   * - sf, -20 C, 1.62 V
+     - 160.3
+     - 0.065
+     - 0.017
+     - 0.312
+     - 0.15
+     - 98.1 / 53.7
+     - 5.21
+   * - fs, 85 C, 1.62 V
+     - 155.3
+     -
+     - 0.088
+     - 1.016
+     -
+     - 93.0 / 52.9
+     - 4.82
+
+Every row is met at every crossing but injection at the two cap corners, which is design review R7. The soft
+reset's margin is lowest with cap low (45.8 degrees at ss, 46.7 at tt), because the smaller Cf raises the loop's
+crossover. The first run of the crossings, on the first cut, gave a gain of at least 138.1 mV/fC, INL of at most
+0.37 %, recovery of at most 0.23 mV and start-up of at most 3.65 us on VBN alone, and the 30,000 e- case failed
+at ff with res/cap high (5.46 mV) and moved every pixel 3.7 mV at fs, 85 C, 1.62 V. A run on the first drawn core
+failed the 30,000 e- case at all ten crossings (16 to 232 mV), which the soft-reset cluster of the layout fixed.
+The start-up bench and the stability bench do not use the extracted core.

@@ -1,8 +1,6 @@
-# Issapix pixel core (preamp, soft_reset, sample_hold, inject), drawn in Magic.
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pixel_core.tcl
-# writes $::env(GDS_OUT) (default build/gds/pixel_core.gds). Units are um, origin at the lower left.
-#
-# Floorplan, bottom to top:
+# FLOORPLAN
+# Units are um, origin at the lower left.
+# Bottom to top:
 #   y  0 .. 18   MIMs: C_hold (HOLD over VSS) on the right; Cf and Cinj on the left, above the
 #                injection switch, which has its own little NMOS row, channel and PMOS.
 #   y 19 .. 25   VSS rail, the low control channel (m3) and a VSS tap strip under an m3 shield.
@@ -131,7 +129,7 @@ set centered {MC1 MC2}
 # instead of full stripes; on MG1 and MG2 GA's pad sits a little further from OUT's.
 set bare {MG1 MG2 MP1 MP2 MP3}
 
-# ---------------------------------------------------------------- helpers: paint by coordinates
+# PAINT BY COORDINATES
 proc g {v} { return [expr {round($v / 0.005) * 0.005}] }
 proc rect {layer x1 y1 x2 y2} {
     box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
@@ -152,7 +150,7 @@ proc via3 {x y} { at $x $y 0.32 ; sky130::via3_draw }
 proc stack12 {x y} { via1 $x $y h ; via2 $x $y }
 proc port_label {net layer x y} { box [g $x]um [g $y]um [g $x]um [g $y]um ; label $net FreeSans 0.2 0 0 0 c $layer ; port make }
 
-# ---------------------------------------------------------------- devices through the kit's generators
+# DEVICES THROUGH THE KIT'S GENERATORS
 set dev [dict create]
 foreach {name model w l nf d gate s} $devices {
     dict set dev $name [dict create model $model w $w l $l nf $nf d $d g $gate s $s]
@@ -313,7 +311,7 @@ proc dev {name x row flip gchan dchan schan} {
     }
 }
 
-# ---------------------------------------------------------------- start
+# START
 cellname create pixel_core
 load pixel_core
 snap internal
@@ -339,7 +337,7 @@ set YJP [expr {$YJT + $jmaxk * $PITCH + 2.2}]
 array set ybase [list inj,n $YJN inj,p $YJP]
 array set yrail [list inj,n [expr {$YJN - 0.85}] inj,p [expr {$YJP + 0.75}]]
 
-# ---------------------------------------------------------------- rails, strips and taps
+# RAILS, STRIPS AND TAPS
 # A tap rail: m1 over a row of tap contacts (psc on VSS in the substrate, nsc on VDD in the n-well).
 proc tap_rail {x1 x2 y kind} {
     rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -360,7 +358,7 @@ foreach x {0.95 39.45} {
     vwire m1 $x $YSP $YRP 0.3
 }
 
-# ---------------------------------------------------------------- NMOS row
+# NMOS ROW
 set term [dict create]
 set x 0.0
 foreach {name gap flip gchan dchan schan} $nrow {
@@ -406,7 +404,7 @@ foreach {name gap flip gchan dchan schan} $nrow {
 }
 puts "NMOS row ends at $x"
 
-# ---------------------------------------------------------------- PMOS rows
+# PMOS ROWS
 # Where a cluster PMOS shares a net with the NMOS below, it sits over it so that one column joins them.
 set align [dict create]
 dict set align M8 [lindex [dict get $term MAB 0] 0]
@@ -461,7 +459,7 @@ foreach {name row gap flip gchan dchan schan} $prow {
 }
 puts "PMOS row ends at $x"
 
-# ---------------------------------------------------------------- straps and columns
+# STRAPS AND COLUMNS
 foreach {da ta db tb} $straps {
     lassign [dict get $term $da $ta] xa ya
     lassign [dict get $term $db $tb] xb yb
@@ -508,7 +506,7 @@ lassign [dict get $term MG3 d] xv3 yv3
 hwire m1 $xv $xv3 $yv3 0.23
 column VREF $xv $yv3 $yv
 
-# ---------------------------------------------------------------- jogs between the channels
+# JOGS BETWEEN THE CHANNELS
 # RST, PRESET, OUT, VG and PRESETB run in more than one control channel; each joins its tracks on
 # an m2 column over MT's long gate. PRESETB and RSTB also leave the inverters on their drains' columns.
 foreach {net dx chans} {RST -1.7 {lo hic hi} PRESET -1.0 {lo hic hi} OUT 0.5 {lo hic hi} VG 1.2 {lo hic} PRESETB 1.9 {hic hi}} {
@@ -529,7 +527,7 @@ foreach {lower upper} {MI1 MI2 MI3 MI4} {
     m2v [p $lower d] $xl $yl $yu
 }
 
-# ---------------------------------------------------------------- injection switch (bottom left)
+# INJECTION SWITCH (BOTTOM LEFT)
 tap_rail 0.7 18.6 $yrail(inj,n) p
 tap_rail 5.0 9.0 $yrail(inj,p) n
 hwire m1 0.15 5.1 $yrail(inj,p) 0.5
@@ -542,7 +540,7 @@ foreach {name gap} $jnrow {
 }
 simple JM4 7.0 p VDD inj
 
-# ---------------------------------------------------------------- tracks
+# TRACKS
 # HOLD's track reaches over C_hold's plate for its drop
 dict lappend drops "main HOLD" 36.5
 set spans [dict create]
@@ -584,7 +582,7 @@ dict for {key list} $spans {
     }
 }
 
-# ---------------------------------------------------------------- shields
+# SHIELDS
 # VSS over the NMOS strip and VDD over the cluster's PMOS strip, both on m3, keep the control tracks'
 # field off the cluster's rows; a VSS wall at the west end keeps it off IN's via stacks.
 set xshield 1.6
@@ -603,7 +601,7 @@ stack12 $xpw $YSPC ; via2 $xpe $YSPC
 hwire m2 [expr {$xdev(MC1) + [dx MC1] + 0.55}] $xpe $YSPC 0.36
 foreach x [list $xpw $xpe] { vwire m1 $x $YSPC $YSP 0.3 }
 
-# ---------------------------------------------------------------- MIMs through the kit's generator
+# MIMS THROUGH THE KIT'S GENERATOR
 foreach {name w l top bot cx cy} $mims {
     set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l wmin 1 lmin 1]
     box 0 0 0 0 ; getcell $c child 0 0 parent [g [expr {$cx + 0.73}]]um [g $cy]um ; identify X$name
@@ -616,7 +614,7 @@ proc top_edge {name side} {
     switch $side { n { return [expr {$cy + $l/2. - 0.2}] } s { return [expr {$cy - $l/2. + 0.2}] } w { return [expr {$cx - $w/2. + 0.2}] } e { return [expr {$cx + $w/2. - 0.2}] } }
 }
 
-# ---------------------------------------------------------------- wires to the MIMs, supplies, ports
+# WIRES TO THE MIMS, SUPPLIES, PORTS
 # IN: an m4 spine at the left edge, from Cinj up to M1's gate. MB's drain falls on m2 through the VSS
 # strip and runs west under it to the spine. M1's gate bar runs west on m1 to it, M8's drain on m4
 # under M1.
@@ -682,7 +680,7 @@ port_label IN m4 $xin 25.0
 port_label VDD m1 2.0 $YRP
 port_label VSS m1 2.0 $YRN
 
-# ---------------------------------------------------------------- write
+# WRITE
 set out [expr {[info exists ::env(GDS_OUT)] ? $::env(GDS_OUT) : "build/gds/pixel_core.gds"}]
 file mkdir [file dirname $out]
 gds write $out
