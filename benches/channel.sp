@@ -5,6 +5,7 @@
 .include build/netlist/bias.spice
 .include build/netlist/col_mux.spice
 .include build/netlist/pad_buffer.spice
+.include spice/bias_wires.spice
 .include spice/channel.spice
 .include benches/tester.spice
 

@@ -2,6 +2,7 @@
 
 .include spice/sequencer_cosim.spice
 .include spice/pixel_core.spice
+.include spice/bias_wires.spice
 .include spice/channel.spice
 .include benches/tester.spice
 

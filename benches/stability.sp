@@ -6,6 +6,7 @@
 .include build/netlist/inject.spice
 .include build/netlist/bias.spice
 .include build/netlist/col_mux.spice
+.include spice/pixel_wired.spice
 
 * Scale of the estimated wire loads on the soft reset's Z and MIR
 .param zmir_load=1
@@ -21,18 +22,8 @@ xreset IN GATE VREF VBRST VZ VG RST PRESET VDD VSS soft_reset
 xsample OUT HOLD SAMPLE VDD VSS sample_hold
 xinject IN VTP TP_HI VDD VSS inject
 
-* WIRE LOADS
-Cw_cf IN FB 0.37f
-Cw_inject IN xinject.PLATE 0.2f
-Cw_in IN VSS 6.6f
-Cw_out OUT VSS 17.5f
-Cw_np xpreamp.NP VSS 8.2f
-Cw_z xreset.Z VSS {3f*zmir_load}
-Cw_mir xreset.MIR VSS {3.3f*zmir_load}
-Cw_ga xreset.GA VSS 3.4f
-Cw_rstb xreset.RSTB VSS 4.2f
-Cw_presetb xreset.PRESETB VSS 11.7f
-Cw_plate xinject.PLATE VSS 2.6f
+xloads IN FB OUT xpreamp.NP xreset.Z xreset.MIR xreset.GA xreset.RSTB xreset.PRESETB xinject.PLATE VSS
++ pixel_loads zmir_load={zmir_load}
 .ends stability_pixel
 
 Vsupply vdd 0 {vdd}

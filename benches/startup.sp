@@ -1,5 +1,7 @@
 * Issapix bias start-up: reference current and every bias line after a 1 us supply ramp
 
+.include spice/bias_wires.spice
+
 Vsupply vdd 0 pwl(0 0 1u {vdd})
 xbias vbn vcasn vcasp vbrst vref vpre vz vg vbsf vdd 0 bias
 
@@ -10,15 +12,7 @@ xload load vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 Vtail tail 0 0.5
 xtail tail vbrst 0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
 
-* WIRE LOADS
-* The lines that cross the four pixels, as in the channel.
-Cw_vbn vbn 0 20f
-Cw_vcasn vcasn 0 20f
-Cw_vcasp vcasp 0 20f
-Cw_vbrst vbrst 0 20f
-Cw_vref vref 0 20f
-Cw_vz vz 0 20f
-Cw_vg vg 0 20f
+xbias_wires vbn vcasn vcasp vbrst vref vz vg 0 bias_wires
 
 .save v(vbn) v(vcasn) v(vcasp) v(vbrst) v(vref) v(vpre) v(vz) v(vg) v(vbsf) i(vload) i(vtail)
 

@@ -15,7 +15,8 @@ def spec_rows(config):
 
 def drawn_cells(config):
     data = tomllib.loads(Path(config).read_text())
-    return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+    cells = drawn_cells(data["include"]) if "include" in data else []
+    return cells + [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
 
 
 def limit_text(row):

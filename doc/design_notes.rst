@@ -24,7 +24,9 @@ Preamplifier
   removed, because the OUT wiring now does its job against the cascode's source pole and its load sat inside
   the soft-reset loop (43.8 degrees at ff without it), and Cf's plate went from 1.4 to 1.5 um (5.4 fF), which
   lowers the soft-reset loop's crossover by about 10 % (47.6 degrees at ff, 52.9 at tt, 57.0 at ss, stability
-  bench with the loads of the drawn core). The gain at ss pays about 10 % for the larger Cf.
+  bench with the loads of the drawn core). The gain at ss pays about 10 % for the larger Cf. A shorter mirror
+  (M7 and M8 at L = 0.35, without the OUT MIM) was also tried at ff and gave only 44.6 degrees, at the cost of
+  more leakage into IN, so the mirror stays at L = 0.5.
 
 Soft reset
 ----------
@@ -141,6 +143,9 @@ Benches and measurements
   names after the schematic (xpreamp_np, xreset_z).
 - An ngspice ``meas`` named ``vtp`` became a vector of that name, so a second ``find v(vtp)`` read the one-point
   measure and failed as out of interval. The injection bench's measures are named ``vtp_low`` and ``vtp_high``.
+- The first planted circuit fault doubles Cf in the preamp's schematic and was caught by the gain row. With the
+  pixel core drawn, the gain row simulates the extraction and no longer sees a schematic change, so the fault now
+  names the schematic ENC row, which it fails at 127.9 e-.
 - The noise_schematic bench shares the noise bench's fixture, and builds its pixel from the leaf netlists with
   the wire loads of ``spice/pixel_wired.spice`` under the name pixel_wired, so that signoff does not put the
   extraction in its place. Those loads are lumped from the extraction of the drawn core.

@@ -23,11 +23,5 @@ Cw_rst RST VSS 20f
 Cw_preset PRESET VSS 20f
 Cw_sample SAMPLE VSS 20f
 Cw_vtp VTP VSS 20f
-Cw_vbn VBN VSS 20f
-Cw_vcasn VCASN VSS 20f
-Cw_vcasp VCASP VSS 20f
-Cw_vbrst VBRST VSS 20f
-Cw_vref VREF VSS 20f
-Cw_vz VZ VSS 20f
-Cw_vg VG VSS 20f
+xbias_wires VBN VCASN VCASP VBRST VREF VZ VG VSS bias_wires
 .ends

@@ -5,19 +5,24 @@ xpreamp IN OUT VBN VCASN VCASP VDD VSS OUT preamp
 xreset IN OUT VREF VBRST VZ VG RST PRESET VDD VSS soft_reset
 xsample OUT HOLD SAMPLE VDD VSS sample_hold
 xinject IN VTP TP_HI VDD VSS inject
+* Inner nets of the leaves are reached by their flattened names.
+xloads IN OUT OUT xpreamp.NP xreset.Z xreset.MIR xreset.GA xreset.RSTB xreset.PRESETB xinject.PLATE VSS
++ pixel_loads
+.ends pixel_wired
 
 * WIRE LOADS
 * Lumped from the extraction of the drawn core, each net's wiring to VSS but for the couplings from IN.
-* Inner nets of the leaves are reached by their flattened names.
-Cw_cf IN OUT 0.37f
-Cw_inject IN xinject.PLATE 0.2f
+* CF is the net on Cf's plate side of the IN-OUT wiring, which a loop-gain bench opens with Cf.
+.subckt pixel_loads IN CF OUT NP Z MIR GA RSTB PRESETB PLATE VSS zmir_load=1
+Cw_cf IN CF 0.37f
+Cw_inject IN PLATE 0.2f
 Cw_in IN VSS 6.6f
 Cw_out OUT VSS 17.5f
-Cw_np xpreamp.NP VSS 8.2f
-Cw_z xreset.Z VSS 3f
-Cw_mir xreset.MIR VSS 3.3f
-Cw_ga xreset.GA VSS 3.4f
-Cw_rstb xreset.RSTB VSS 4.2f
-Cw_presetb xreset.PRESETB VSS 11.7f
-Cw_plate xinject.PLATE VSS 2.6f
-.ends pixel_wired
+Cw_np NP VSS 8.2f
+Cw_z Z VSS {3f*zmir_load}
+Cw_mir MIR VSS {3.3f*zmir_load}
+Cw_ga GA VSS 3.4f
+Cw_rstb RSTB VSS 4.2f
+Cw_presetb PRESETB VSS 11.7f
+Cw_plate PLATE VSS 2.6f
+.ends pixel_loads

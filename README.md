@@ -104,7 +104,7 @@ module in `$PYTHON_EXE`), and the crossings by `make crossings`, which took 10 m
 | folder | content |
 |---|---|
 | `xschem/` | leaf schematics: preamp, soft_reset, sample_hold, inject, col_mux, pad_buffer, bias |
-| `spice/` | pixel_core and channel above the leaves, the schematic pixel with its wire loads, and the sequencer's d_cosim hook |
+| `spice/` | pixel_core and channel above the leaves, the schematic pixel and the bias lines with their wire loads, and the sequencer's d_cosim hook |
 | `layout/` | Magic script of the pixel core, its make rules, the capm.10 check and the picture's renderer |
 | `rtl/` | sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, shared tester parts and the post scripts that make the figures |
