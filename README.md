@@ -21,9 +21,9 @@ switch and injection capacitor) is drawn by a Magic script at a 40 um pitch, and
 ## Results
 
 The figures below come from two runs of this revision's circuits, benches and layout. The extraction columns are
-from the `signoff run` of each configuration in `signoff/` in a CI run (`.ci/run` on a clean clone of the commit
-before the documentation and the layout script's comments were last edited), in which every bench simulates the
-pixel core as extracted by Magic from `layout/pixel_core.tcl`. The schematic columns are from `signoff sim ... --schematic
+from the `signoff run` of each configuration in `signoff/` in CI runs (`.ci/run` on a clean clone with an empty
+HOME), which gave the same figures on the last three commits of this revision that change circuits, benches or
+layout. In them every bench simulates the pixel core as extracted by Magic from `layout/pixel_core.tcl`. The schematic columns are from `signoff sim ... --schematic
 --samples 0` of the same revision, in which the pixel core is its four leaf schematics without wire loads. Rows
 whose benches do not use the pixel core (stability, start-up, the schematic ENC and the sequencer) have one
 figure, from the CI run: the stability bench opens the pixel's loops in a schematic pixel whose wire loads are
@@ -94,7 +94,7 @@ The tests (pytest of the measurement code, then `signoff run` on every configura
     make test
 
 CI runs `.ci/run`, which installs what it uses and then runs `make test`. On a clean clone with an empty HOME it
-took 141 s of wall time on 8 cores for these circuits.
+took 137 to 150 s of wall time on 8 cores for this revision.
 
 The layout is built by `make layout` (into `build/gds/`), its picture by `make layout-picture` (KLayout's Python
 module in `$PYTHON_EXE`), and the crossings by `make crossings`, which took 10 minutes on 8 cores for this revision.
