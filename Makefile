@@ -32,6 +32,7 @@ $(BUILD)/netlist/pixel_core.spice: $(PIXEL_CELLS:%=$(BUILD)/netlist/%.spice) spi
 include rtl/Makefile.inc
 include crossings/Makefile.inc
 include layout/Makefile.inc
+include model/Makefile.inc
 
 # RUNS
 CHANNEL_RUN := $(BUILD)/signoff/issapix.sim.channel/spec/channel/tt

@@ -114,11 +114,12 @@ module tb_sequencer;
     logic [3:0] last_col_en = 4'b0000;
     logic [3:0] last_tp_hi = 4'b0000;
     int         checks = 0, test_frames = 0, injections [4], mid_frame_resets = 0;
+    string      section = "power-up reset";
 
     task automatic fail(input string what);
         failures++;
         if (failures <= 20)
-            $display("%0d ns: cycle %0d frame %0d: %s", $time, cycle, frame, what);
+            $display("%0d ns, %s: cycle %0d frame %0d: %s", $time, section, cycle, frame, what);
     endtask
 
     task automatic compare(input string name, input logic actual, input logic expected);
@@ -178,10 +179,37 @@ module tb_sequencer;
         last_tp_hi = tp_hi;
     endtask
 
+    // COVERAGE OF THE MODE CHANGES
+    bit         toggling = 0, changing_sel = 0;
+    int         toggled_frames [2];    // by the TEST_MODE level taken at cycle 0
+    bit  [47:0] sel_pairs = '0;        // phase of the frame, previous code, code
+    int         sampled_sel = -1;
+    int         tester_cycle = 0;      // tester's frame count, which runs on while RST_N is low
+    bit  [29:0] assert_positions = '0, release_positions = '0, hold_lengths = '0;
+
+    task automatic cover_edge();
+        int phase;
+
+        tester_cycle = (position >= 0) ? cycle : (tester_cycle + 1) % FRAME;
+        if (position < 0) begin
+            sampled_sel = -1;
+            return;
+        end
+
+        if (toggling && cycle == 12)
+            toggled_frames[frame_test]++;
+
+        phase = cycle / 10;
+        if (changing_sel && sampled_sel >= 0 && sampled_sel != col_sel)
+            sel_pairs[16 * phase + 4 * sampled_sel + col_sel] = 1;
+        sampled_sel = col_sel;
+    endtask
+
     // Sample a quarter period after the rising edge, well clear of the falling edge where inputs move.
     always @(posedge clk) begin
         #(PERIOD / 4);
         check_outputs();
+        cover_edge();
     end
 
     // Asynchronous assertion must reach the outputs without a clock edge.
@@ -212,6 +240,17 @@ module tb_sequencer;
         @(negedge clk) rst_n = 1;
     endtask
 
+    // Hold RST_N low for a number of falling edges and note where the tester's frame stands.
+    task automatic hold_reset(input int edges);
+        @(negedge clk);
+        #(PERIOD / 5) rst_n = 0;
+        assert_positions[tester_cycle] = 1;
+        hold_lengths[edges - 1] = 1;
+        repeat (edges) @(negedge clk);
+        release_positions[tester_cycle] = 1;
+        rst_n = 1;
+    endtask
+
     task automatic run_to_cycle(input int target);
         do @(negedge clk); while (next_cycle() != target);
     endtask
@@ -219,17 +258,28 @@ module tb_sequencer;
     // repeated columns within one window
     localparam bit [39:0] PATTERN = 40'b00_00_00_01_01_01_00_00_10_10_11_11_10_10_01_01_00_11_11_11;
 
+    // every ordered pair of different codes, as one closed walk
+    localparam bit [23:0] WALK = 24'b00_01_00_10_00_11_01_10_01_11_10_11;
+    int walk_step = 0;
+
+    task automatic step(input int mode);
+        @(negedge clk);
+        case (mode)
+            0: col_sel = window_index() / 5;
+            1: col_sel = window_index() % 2;
+            2: col_sel = (window_index() / 2) % 2;
+            3: col_sel = (window_index() < 20) ? PATTERN[39 - 2 * window_index() -: 2] : 2'd0;
+            4: if (draw(3) == 0) col_sel = draw(4);
+            5: begin
+                col_sel = WALK[23 - 2 * walk_step -: 2];
+                walk_step = (walk_step + 1) % 12;
+            end
+        endcase
+    endtask
+
     task automatic run_frames(input int frames, input int mode);
-        repeat (frames * FRAME) begin
-            @(negedge clk);
-            case (mode)
-                0: col_sel = window_index() / 5;
-                1: col_sel = window_index() % 2;
-                2: col_sel = (window_index() / 2) % 2;
-                3: col_sel = (window_index() < 20) ? PATTERN[39 - 2 * window_index() -: 2] : 2'd0;
-                4: if (draw(3) == 0) col_sel = draw(4);
-            endcase
-        end
+        repeat (frames * FRAME)
+            step(mode);
     endtask
 
     initial begin
@@ -245,19 +295,23 @@ module tb_sequencer;
         rst_n = 1;
 
         // normal frames, each column read once per window
+        section = "normal frames";
         run_frames(3, 0);
 
         // COL_SEL alternating every cycle, every two cycles, and a repeated pattern
+        section = "COL_SEL patterns";
         run_frames(2, 1);
         run_frames(2, 2);
         run_frames(2, 3);
 
         // test mode for nine frames with TEST_MODE held
+        section = "TEST_MODE held";
         run_to_cycle(5);
         test_mode = 1;
         run_frames(9, 0);
 
         // TEST_MODE toggling away from cycle 0, high at cycle 0
+        section = "TEST_MODE random";
         repeat (4 * FRAME) begin
             @(negedge clk);
             test_mode = (next_cycle() == 0) ? 1 : draw(2);
@@ -269,7 +323,30 @@ module tb_sequencer;
             test_mode = (next_cycle() == 0) ? 0 : draw(2);
         end
 
+        // TEST_MODE toggled at every edge
+        // A frame has an even number of cycles, so one edge between the two runs keeps its level to bring the
+        // other level onto cycle 0.
+        section = "TEST_MODE every cycle";
+        toggling = 1;
+        repeat (2) begin
+            repeat (4 * FRAME) begin
+                step(0);
+                test_mode = ~test_mode;
+            end
+            step(0);
+        end
+        toggling = 0;
+
+        // a new COL_SEL code at every edge, then held codes again
+        section = "COL_SEL every cycle";
+        test_mode = 1;
+        changing_sel = 1;
+        run_frames(4, 5);
+        changing_sel = 0;
+        run_frames(2, 0);
+
         // RST_N asserted mid-frame: reset phase, acquisition with an injection pending, readout
+        section = "mid-frame resets";
         test_mode = 1;
         run_frames(2, 0);
         run_to_cycle(6);
@@ -286,13 +363,35 @@ module tb_sequencer;
         run_frames(1, 0);
 
         // a 10 ns RST_N pulse between the clock edges
+        section = "short reset pulse";
         run_to_cycle(13);
         #(PERIOD / 5) rst_n = 0;
         #10 rst_n = 1;
         mid_frame_resets++;
         run_frames(2, 0);
 
+        // RST_N asserted at every cycle and released at every cycle of the tester's frame
+        // Because 17 and 30 have no common factor, each pass releases once at every position, and the two passes
+        // between them hold RST_N low for every length from 1 to 30 cycles. The first pass reads every column in
+        // test frames and the second draws TEST_MODE and COL_SEL. COL_SEL at the release steps through the four
+        // codes from one case to the next.
+        section = "reset sweep";
+        for (int index = 0; index < 2 * FRAME; index++) begin
+            int pass, assert_at, release_at;
+
+            pass = index / FRAME;
+            assert_at = index % FRAME;
+            release_at = (17 * assert_at + 1 + pass) % FRAME;
+            test_mode = (pass == 0) ? 1 : draw(2);
+            do step((pass == 0) ? 0 : 4); while (next_cycle() != assert_at);
+            hold_reset((release_at - assert_at + FRAME - 1) % FRAME + 1);
+            col_sel = index % 4;
+            mid_frame_resets++;
+        end
+        run_frames(1, 0);
+
         // random COL_SEL and TEST_MODE with rare resets
+        section = "random";
         repeat (40) begin
             test_mode = draw(2);
             run_frames(1, 4);
@@ -306,6 +405,7 @@ module tb_sequencer;
         run_frames(1, 0);
 
         // coverage of the run itself
+        section = "coverage";
         if (test_frames < 8)
             fail($sformatf("only %0d test frames ran", test_frames));
         for (int k = 0; k < 4; k++)
@@ -313,11 +413,25 @@ module tb_sequencer;
                 fail($sformatf("column %0d injected only %0d times", k, injections[k]));
         if (!reset_seen)
             fail("no reset was asserted");
+        if (toggled_frames[0] < 3 || toggled_frames[1] < 3)
+            fail($sformatf("TEST_MODE toggling latched %0d normal and %0d test frames", toggled_frames[0],
+                           toggled_frames[1]));
+        if ($countones(sel_pairs) != 36)
+            fail($sformatf("COL_SEL changes met only %0d of 36 pairs and phases", $countones(sel_pairs)));
+        if (assert_positions != '1 || release_positions != '1 || hold_lengths != '1)
+            fail($sformatf("reset sweep met %0d assertion positions, %0d release positions, %0d hold lengths",
+                           $countones(assert_positions), $countones(release_positions), $countones(hold_lengths)));
 
         unknown_outputs = $countones(unknown_mask);
         $display("checks = %0d", checks);
         $display("test_frames = %0d", test_frames);
         $display("mid_frame_resets = %0d", mid_frame_resets);
+        $display("toggled_normal_frames = %0d", toggled_frames[0]);
+        $display("toggled_test_frames = %0d", toggled_frames[1]);
+        $display("col_sel_pairs = %0d", $countones(sel_pairs));
+        $display("reset_assert_positions = %0d", $countones(assert_positions));
+        $display("reset_release_positions = %0d", $countones(release_positions));
+        $display("reset_hold_lengths = %0d", $countones(hold_lengths));
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         if (failures != 0 || unknown_outputs != 0)

@@ -1,0 +1,324 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import interpolate
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from equations import ModelError  # noqa: E402
+
+KIT_DEVICE = "sky130_fd_pr__"
+AC_FREQUENCY = 100e3  # Hz, where every port admittance is quasi-static
+NOISE_BAND = (1e3, 100e6)  # Hz, of the input-referred spectrum
+OUT_POINTS = 241  # along OUT, for the ceiling and the transfer curve
+
+# Pixel instances of the block deck, as the operating-point queries name them.
+RESET_PIXEL = "xreset"
+ACQUISITION_PIXEL = "xdrive_in"
+
+
+# NETLIST
+
+def flat_devices(path, cell):
+    """Kit devices of a cell, flattened: (ngspice path below the cell, model, drain, gate, source, bulk).
+
+    Inner nets of a leaf are named leaf.net, so only the cell's own ports keep the names that the roles use.
+    """
+    subcircuits = {}
+    current = None
+    for line in measure.spice_lines(path):
+        tokens = line.split()
+        if tokens[0] == ".subckt":
+            if tokens[1] in subcircuits:
+                raise ModelError(f"{path}: subcircuit {tokens[1]} is defined twice")
+            current = subcircuits[tokens[1]] = {"ports": [t for t in tokens[2:] if "=" not in t], "lines": []}
+        elif tokens[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(tokens)
+    if cell not in subcircuits:
+        raise ModelError(f"{path}: no subcircuit {cell}")
+
+    devices = []
+
+    def expand(name, prefix, nets):
+        for tokens in subcircuits[name]["lines"]:
+            if not tokens[0].startswith("x"):
+                continue
+            fields = [token for token in tokens[1:] if "=" not in token]
+            model, nodes = fields[-1], fields[:-1]
+            mapped = [nets.get(node, node if node in ("vdd", "vss") else f"{prefix}{node}") for node in nodes]
+            if model.startswith(KIT_DEVICE) and ("fet" in model):
+                if len(mapped) != 4:
+                    raise ModelError(f"{path}: {tokens[0]} has {len(mapped)} terminals")
+                devices.append((f"{prefix}{tokens[0]}", model, *mapped))
+            elif model in subcircuits:
+                inner = dict(zip(subcircuits[model]["ports"], mapped))
+                expand(model, f"{prefix}{tokens[0]}.", inner)
+
+    ports = subcircuits[cell]["ports"]
+    expand(cell, "", dict(zip(ports, ports)))
+    return devices
+
+
+def _pick(devices, test, role):
+    chosen = [device for device in devices if test(*device)]
+    if not chosen:
+        raise ModelError(f"no device of the pixel is the {role}")
+    return chosen
+
+
+def pixel_roles(devices):
+    """Fingers of each device that the model reads, found by what they connect to."""
+    def active(path, model, d, g, s, b):
+        return len({d, g, s}) > 1
+
+    live = [device for device in devices if active(*device)]
+
+    def pfet(model):
+        return "pfet" in model
+
+    def nfet(model):
+        return "nfet" in model
+
+    roles = {
+        "input": _pick(live, lambda p, m, d, g, s, b: pfet(m) and g == "in" and "vdd" in (d, s), "input device"),
+        "load": _pick(live, lambda p, m, d, g, s, b: nfet(m) and g == "vbn", "current-source load"),
+        "pair_b": _pick(live, lambda p, m, d, g, s, b: nfet(m) and g == "vref" and "in" in (d, s), "pair's IN side"),
+        "mirror_out": _pick(live, lambda p, m, d, g, s, b: pfet(m) and {d, s} == {"in", "vdd"} and g != "in",
+                            "mirror output"),
+        "tail": _pick(live, lambda p, m, d, g, s, b: nfet(m) and g == "vbrst", "tail"),
+    }
+    mirror_gates = {device[3] for device in roles["mirror_out"]}
+    tails = {node for device in roles["pair_b"] for node in device[2:5:2] if node != "in"}
+    if len(mirror_gates) != 1 or len(tails) != 1:
+        raise ModelError("the mirror output or the pair's common source is not one net")
+    mirror, tail = mirror_gates.pop(), tails.pop()
+    roles["mirror_in"] = _pick(live, lambda p, m, d, g, s, b: pfet(m) and g == mirror and {d, s} == {mirror, "vdd"},
+                               "mirror diode")
+    roles["pair_a"] = _pick(live, lambda p, m, d, g, s, b: nfet(m) and {d, s} == {mirror, tail} and g not in (d, s),
+                            "pair's mirror side")
+    return roles
+
+
+def ngspice_path(pixel, device):
+    path, model = device[0], device[1]
+    return f"@m.{pixel}.{path}.m{model}"
+
+
+# DECKS
+
+QUERIED = {
+    RESET_PIXEL: ["pair_a", "pair_b", "mirror_in", "mirror_out", "tail"],
+    ACQUISITION_PIXEL: ["input", "load"],
+}
+DEVICE_PARAMETERS = ["id", "gm", "gds"]
+
+
+def device_queries(roles):
+    """A .control block that prints each finger's drain current, gm and gds as op_PIXEL_ROLE_FINGER_PARAM."""
+    lines = [".control"]
+    for pixel, names in QUERIED.items():
+        for role in names:
+            for finger, device in enumerate(roles[role]):
+                for parameter in DEVICE_PARAMETERS:
+                    label = f"op_{pixel}_{role}_{finger}_{parameter}"
+                    lines.append(f"let {label} = {ngspice_path(pixel, device)}[{parameter}]")
+                    lines.append(f'echo "{label} = $&{label}"')
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+OPERATING_POINT = """.control
+set num_threads=1
+op
+echo "v_in_reset = $&v(in_reset)"
+echo "v_out_reset = $&v(out_reset)"
+echo "v_vref = $&v(vref)"
+echo "v_vpre = $&v(vpre)"
+let power_bias = -i(vsupply_bias)*v(vdd)
+let power_pixel = -i(vsupply_pixel)*v(vdd)
+let power_pad = -i(vsupply_pad)*v(vdd)
+echo "power_bias = $&power_bias"
+echo "power_pixel = $&power_pixel"
+echo "power_pad = $&power_pad"
+.endc
+"""
+
+ANALYSES = f""".control
+set wr_vecnames
+set wr_singlescale
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let omega = 2*pi*{AC_FREQUENCY:g}
+let gm_port = -real(i(vout_g))
+let c_in_port = -imag(i(vin_g))/omega
+let g_out_port = -real(i(vout_o))
+let c_out_port = -imag(i(vout_o))/omega
+let cf_port = imag(i(vin_o))/omega
+let c_hold_port = -imag(i(vhold_h))/omega
+let c_read_port = -imag(i(vhold_m))/omega
+echo "gm_port = $&gm_port"
+echo "c_in_port = $&c_in_port"
+echo "g_out_port = $&g_out_port"
+echo "c_out_port = $&c_out_port"
+echo "cf_port = $&cf_port"
+echo "c_hold_port = $&c_hold_port"
+echo "c_read_port = $&c_read_port"
+noise v(sense_g) vin_g dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1
+setplot noise1
+let input_density = inoise_spectrum
+wrdata input_noise.txt input_density
+dc vhold_sweep -0.3 1 0.025
+let bus_level = v(hold_m)
+let pad_level = v(pad)
+wrdata pad_transfer.txt bus_level pad_level
+dc vout_sweep 0 1 0.025
+let out_level = v(out_o)
+let out_current = -i(vout_o)
+wrdata out_sweep.txt out_level out_current
+tran 1n 2.2u
+meas tran out_before find v(out_s) at=0.99u
+meas tran out_after find v(out_s) at=1.05u
+meas tran out_sampled find v(out_s) at=1.99u
+meas tran hold_after find v(hold_s) at=2.05u
+let reset_step = out_after - out_before
+let sample_step = hold_after - out_sampled
+echo "reset_step = $&reset_step"
+echo "sample_step = $&sample_step"
+.endc
+"""
+
+
+def write_decks(folder, header, netlist):
+    roles = pixel_roles(flat_devices(netlist, "pixel_core"))
+    folder = Path(folder)
+    (folder / "queries.spice").write_text(device_queries(roles))
+    (folder / "operating_point.spice").write_text(OPERATING_POINT)
+    (folder / "analyses.spice").write_text(ANALYSES)
+    deck = [
+        "* Issapix model parameters at one corner",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'model_blocks.spice'}",
+        ".include operating_point.spice",
+        ".include queries.spice",
+        ".include analyses.spice",
+        ".end",
+    ]
+    (folder / "blocks.sp").write_text("\n".join(deck) + "\n")
+    return roles
+
+
+def write_gain_deck(folder, header, netlist):
+    """The gain bench's frames on the same netlist, with the sequencer's Icarus image linked into the run folder."""
+    folder = Path(folder)
+    image = ROOT / "build" / "rtl" / "sequencer.vvp"
+    if not image.is_file():
+        raise ModelError(f"{image} is not built")
+    link = folder / "sequencer.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
+    cosim = (ROOT / "spice" / "sequencer_cosim.spice").read_text()
+    if "$ROOT/build/rtl/sequencer.vvp" not in cosim:
+        raise ModelError("the sequencer wrapper no longer names its Icarus image as expected")
+    (folder / "sequencer_cosim.spice").write_text(cosim.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp"))
+    deck = [
+        "* Issapix charge gain on transistors, for the model",
+        f".include {header}",
+        f".include {netlist}",
+        ".include sequencer_cosim.spice",
+        f".include {ROOT / 'benches' / 'single_pixel.spice'}",
+        f".include {ROOT / 'benches' / 'tester.spice'}",
+        f".include {ROOT / 'benches' / 'gain_frames.spice'}",
+        ".end",
+    ]
+    (folder / "gain.sp").write_text("\n".join(deck) + "\n")
+
+
+def run_ngspice(folder, deck):
+    folder = Path(folder)
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+        bad = [line for line in text.splitlines() if "error" in line.lower()]
+        raise ModelError(f"ngspice failed on {deck} (exit {result.returncode}): {'; '.join(bad[:3])}")
+    return log
+
+
+# RESULTS
+
+PORT_VALUES = ["gm_port", "c_in_port", "g_out_port", "c_out_port", "cf_port", "c_hold_port", "c_read_port"]
+LEVELS = ["v_in_reset", "v_out_reset", "v_vref", "v_vpre", "power_bias", "power_pixel", "power_pad", "reset_step",
+          "sample_step"]
+
+
+def read_devices(log, roles):
+    names = [f"op_{pixel}_{role}_{finger}_{parameter}"
+             for pixel, role_names in QUERIED.items() for role in role_names
+             for finger in range(len(roles[role])) for parameter in DEVICE_PARAMETERS]
+    values = measure.read_values(log, names)
+    totals = {}
+    for pixel, role_names in QUERIED.items():
+        for role in role_names:
+            for parameter in DEVICE_PARAMETERS:
+                # a finger drawn with drain and source swapped reports its current with the other sign
+                totals[f"{role}_{parameter}"] = sum(abs(values[f"op_{pixel}_{role}_{finger}_{parameter}"])
+                                                    for finger in range(len(roles[role])))
+    return totals
+
+
+def read_parameters(folder, roles):
+    folder = Path(folder)
+    log = folder / "blocks.log"
+    parameters = measure.read_values(log, PORT_VALUES + LEVELS)
+    parameters.update(read_devices(log, roles))
+    for name in ["gm_port", "g_out_port", "cf_port", "c_in_port", "c_out_port", "c_hold_port", "c_read_port"]:
+        if parameters[name] <= 0:
+            raise ModelError(f"{name} is {parameters[name]:.4g}, which a working block cannot give")
+
+    transfer = measure.read_columns(folder / "pad_transfer.txt")
+    sweep = measure.read_columns(folder / "out_sweep.txt")
+    noise = measure.read_columns(folder / "input_noise.txt")
+    for table, columns in ((transfer, ["bus_level", "pad_level"]), (sweep, ["out_level", "out_current"]),
+                           (noise, ["frequency", "input_density"])):
+        missing = [column for column in columns if column not in table]
+        if missing:
+            raise ModelError(f"a block table lacks {', '.join(missing)}")
+    parameters["bus_levels"] = transfer["bus_level"].tolist()
+    parameters["pad_levels"] = transfer["pad_level"].tolist()
+
+    # open-loop gain along OUT, from the slope of OUT's current
+    out = sweep["out_level"]
+    if out.size < 4 or np.any(np.diff(out) <= 0):
+        raise ModelError("the OUT sweep needs four or more rising levels")
+    fine = np.linspace(out[0], out[-1], OUT_POINTS)
+    conductance = interpolate.CubicSpline(out, sweep["out_current"]).derivative()(fine)
+    if not np.all(np.isfinite(conductance)) or np.any(conductance <= 0):
+        raise ModelError("OUT's conductance is not positive along the sweep")
+    parameters["out_levels"] = fine.tolist()
+    parameters["open_loop_along_out"] = (parameters["gm_port"] / conductance).tolist()
+
+    parameters["noise_frequency"] = noise["frequency"].tolist()
+    parameters["input_noise_density"] = (noise["input_density"] ** 2).tolist()
+    return parameters
+
+
+def corner():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"not set: {', '.join(missing)}")
+    values = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        if not math.isfinite(float(values[name])):
+            raise ModelError(f"{name} is not a number")
+    return values
