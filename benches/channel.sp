@@ -37,7 +37,10 @@ Cload pad 0 10p
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 tran 1n 10.4u
+wrdata pad.txt v(pad)
 foreach column 0 1 2 3
   let charge = ($column + 1)*600
   echo "electrons$column = $&charge"

@@ -154,8 +154,11 @@ def noise_owners(folder):
     return measure.pixel_device_owners(netlist, cell)
 
 
-def noise(folder, owners=None):
+def noise(folder, owners=None, t_acq=None, i_leak=None):
+    """ENC terms of a noise run, at its own acquisition time and leakage or at others given here."""
     values = measure.read_values(folder / "run.log", ["cf_eff", "c_hold", "t_acq", "i_leak"])
+    values["t_acq"] = values["t_acq"] if t_acq is None else t_acq
+    values["i_leak"] = values["i_leak"] if i_leak is None else i_leak
     if "SIGNOFF_TEMP" not in os.environ:
         raise measure.MeasureError("SIGNOFF_TEMP is not set")
     temp_c = float(os.environ["SIGNOFF_TEMP"])

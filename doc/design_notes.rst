@@ -115,6 +115,17 @@ Sequencer
   bus and the precharge level see each other for about a nanosecond through two half-on gates. A hand estimate
   (not a simulation) puts the disturbance of the hold below 0.2 mV, so no break-before-make delay was added.
 
+- The sequencer bench now also changes TEST_MODE at every cycle of a frame, puts a new COL_SEL code on every
+  cycle (every ordered pair of codes in each phase) and asserts and releases RST_N at every cycle position, each
+  against the reference model. The bench fails if a section did not run. A slip that takes TEST_MODE one edge
+  late (``tests/faults/sequencer_test_mode_taken_late.patch``) fails 300 checks, 215 of them in the new
+  TEST_MODE section; the earlier bench caught it only by chance in its random section.
+- ``flow/run.sh`` takes the sequencer through the stock ORFS flow on sky130hd with the slang front end, repairs
+  timing at the slow and fast Liberty corners from the POST_CTS hook, and times both with a 5 % derate. It gives
+  122 cells and 28 flops, 46.9 ns of setup slack (the RST_N recovery check at the slow corner), 0.23 ns of hold
+  slack and no route violation, in about 85 s. The flow's ``make lvs`` fails as installed, so the run stops
+  before it and the routed sequencer has no LVS.
+
 Benches and measurements
 ------------------------
 
@@ -149,6 +160,73 @@ Benches and measurements
 - The noise_schematic bench shares the noise bench's fixture, and builds its pixel from the leaf netlists with
   the wire loads of ``spice/pixel_wired.spice`` under the name pixel_wired, so that signoff does not put the
   extraction in its place. Those loads are lumped from the extraction of the drawn core.
+
+Model
+-----
+
+``model/equations.py`` holds the model, one function a quantity. The charge gain at the pad is
+A_sf·C_hold/(C_hold + C_read)/Cf_eff with Cf_eff = Cf + (C_in + Cf)/A0 and A0 = g_m1/g_out. The pedestal is OUT at
+the end of reset, plus the reset turn-off step, the leakage drift I_leak·t_acq/Cf_eff and the sample turn-off step,
+shared with the precharged bus and passed through the follower's DC transfer. The gated series ENC is
+(C_in + Cf)·sqrt(∫S_v(f)·|K_acq(f)|² df)/q, with |K_acq|² from formula (1) of "Low noise, low power front end
+electronics for pixelized TFA sensors" (section II.A) and tau_i = (C_in·C_out + Cf·(C_in + C_out))/(Cf·g_m1 +
+g_out·(C_in + Cf)), which follows from the nodal equations of IN and OUT. The reference prints formula (2) with
+the opposite sign on its Cf and g_ds3 terms. The frozen reset noise is sqrt(S_i·Cf_eff/(4·Gm_r))/q, the noise of
+a first-order loop whose band is Gm_r/(4·Cf_eff), with S_i = 2q·I for each pair and mirror device weighted by its
+path to IN and Gm_r = (1 + k)·g_mA·g_mB/(g_mA + g_mB) for a mirror ratio k. The leakage term is sqrt(I·t_acq/q)
+and the hold's kT/C is referred to IN through Cf_eff.
+
+The model bench (``model/bench.py``, a command bench of signoff/issapix.toml) writes one block deck around
+``benches/model_blocks.spice`` on the run's own header and netlist, so the pixel core is the extraction:
+
+- A pixel in reset sets the levels. Copies of its IN and OUT (through 1 ohm and 1 F, so that none of its signal
+  or noise passes) hold the IN and OUT of three pixels in acquisition, one driven at IN, one at OUT (with the hold
+  on OUT) and one at HOLD. Their port currents at 100 kHz give g_m1, g_out, C_in, C_out, Cf, C_hold and, at the
+  read path with column 0 connected, C_read.
+- The pair, mirror, tail, input device and load are found in the netlist by what they connect to, summed over
+  fingers, and read at the operating point.
+- The input-referred series noise S_v(f) is the ``.noise`` of the IN-driven pixel with its OUT current as output,
+  from 1 kHz to 100 MHz.
+- DC sweeps give the follower's transfer and OUT's current from the reset level to 50 mV below VDD, which gives
+  A0 along OUT, the ceiling where the incremental gain has fallen by 1 %, and the transfer curve.
+- A short transient of a fourth pixel gives the reset and sample turn-off steps.
+
+The same bench then runs the gain bench's frames (``benches/gain_frames.spice``) on the same netlist and compares.
+``make model-sweeps`` runs the bench at the three corners and the sweeps of ``model/sweeps.py``, and
+``model/plots.py`` draws the datasheet's three plots.
+
+- The first series-noise model was a white floor plus a 1/f term fitted to S_v. The spectrum is neither: it falls
+  as about f^-0.7 from 1 kHz to 100 kHz, has a shoulder up to 1 MHz and a floor of 33 nV/√Hz above 10 MHz. At
+  1 MHz the load transistor (W/L = 1/2, g_m 24 uS against the input's 43 uS) and the VBN mirror of the bias block
+  give more than half of it, and the input devices about 15 %. The model now integrates the tabulated spectrum.
+  The white floor is 2.5 times 4kT/g_m1, which names the load's noise as the first thing to cut for a lower ENC.
+- C_out was first taken from OUT's port with IN at AC ground, which counts Cf a second time. A test of tau_i
+  against the nodal determinant found it, and the model now subtracts Cf.
+- The pedestal came out 16 mV high at tt until the reset turn-off step (-16.6 mV at OUT) was added from the
+  transient pixel. That pixel first started from an operating point with PRESET high, where the loop is open, and
+  sat at OUT = 1.73 V for the whole run. PRESET now stays low, so the run starts from the settled loop.
+- Under signoff's ngspice settings (HSPICE compatibility) every point of a DC sweep in the block deck needed gmin
+  stepping, even with the bias block alone. With 5 mV steps the bench took over 4 minutes at ss. The sweeps now
+  take 25 mV steps and the model reads them through cubic splines.
+- A control block left in ``benches/model_blocks.spice`` from its first draft ran its own fine sweeps on every
+  call, which cost minutes at ss until it was removed.
+- In this ngspice a ``dc`` sweep whose range came from a ``$&`` vector, or from a ``set`` variable, inside an
+  included control block was parsed before the operating point and failed. The sweeps now run a fixed range of a
+  scale factor into a behavioural source that spans the reset level to 50 mV below VDD.
+- A ``noise`` analysis after the DC sweeps left no plot named noise1, and a DC sweep after the transient left the
+  pad at a wrong level (0.68 V). The order is now operating point, AC, noise, the DC sweeps and the transient.
+
+The model against the transistors, from the model bench's figures in CI:
+
+- The gain agrees within 0.24 to 0.53 % over the corners and the pedestal within 1 to 2 mV.
+- The ENC at tt is 56.6 e- against the noise bench's 70.1 e-. The reset term is 52.5 against 64.9 e-. The
+  first-order loop leaves out the mirror's pole, which lets the tail's noise through: in the noise bench's
+  reset run at tt the tail gives about 12 % of the frozen variance, which the model counts as zero. The series
+  term is 19.3 against 25.0 e-. We have not traced that difference; the single pole of formula (1) and the
+  spectrum taken with IN held are the two places where the model and the bench differ.
+- The model's INL from 0 to 3000 e- is 0.003 to 0.031 %, against 0.04 to 0.20 % from the linearity bench. The
+  model holds only the cascode's and the follower's DC curves, and we have not traced the rest of the bench's
+  nonlinearity, so the model does not stand in for the linearity bench.
 
 Pixel core layout
 -----------------

@@ -1,9 +1,15 @@
 MODEL_RUN := $(BUILD)/signoff/issapix.sim.model/spec/model
+SIGNOFF_RUN := $(BUILD)/signoff/issapix
+DATASHEET_RUN ?= signoff run signoff/issapix.toml at commit $(shell git rev-parse --short HEAD)
 
 # Sweeps of the model at tt, ss and ff, with parameters from the model bench's own block simulations.
-.PHONY: model-sweeps
+.PHONY: model-sweeps datasheet
 model-sweeps: all
 	signoff sim signoff/issapix.toml model
 	@mkdir -p $(BUILD)/model
 	$(PYTHON) model/sweeps.py $(MODEL_RUN) doc/model_sweeps.rst $(BUILD)/model/sweeps.json
-	$(PYTHON) model/plots.py $(BUILD)/model/sweeps.json doc
+
+# The datasheet's results and plots, from the last `make signoff` and `make model-sweeps`.
+datasheet:
+	$(PYTHON) doc/results.py $(SIGNOFF_RUN) doc/datasheet_results.rst "$(DATASHEET_RUN)"
+	$(PYTHON) doc/plots.py $(BUILD)/model/sweeps.json $(SIGNOFF_RUN) doc "$(DATASHEET_RUN)"

@@ -417,6 +417,21 @@ def test_noise_post_splits_reset_and_acquisition(monkeypatch):
     assert figures["enc_e"] == pytest.approx(15.821, rel=1e-3)
 
 
+def test_noise_post_at_another_acquisition_and_leakage(monkeypatch):
+    # the leakage term is sqrt(I t / q): 40 pA over 1 us is twice the 10 pA figure, 10 pA over 4 us as well
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    own = post.noise(CASES / "noise")
+    leaky = post.noise(CASES / "noise", i_leak=40e-12)
+    longer = post.noise(CASES / "noise", t_acq=4e-6)
+    assert leaky["enc_leakage_e"] == pytest.approx(2 * own["enc_leakage_e"], rel=1e-9)
+    assert leaky["enc_series_e"] == own["enc_series_e"]
+    assert longer["enc_leakage_e"] == pytest.approx(2 * own["enc_leakage_e"], rel=1e-9)
+    assert longer["enc_series_e"] > own["enc_series_e"]
+    assert longer["enc_reset_e"] == own["enc_reset_e"]
+    with pytest.raises(MeasureError):
+        post.noise(CASES / "noise", i_leak=-1e-12)
+
+
 def test_noise_post_needs_the_temperature(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
