@@ -31,8 +31,8 @@ pin                       direction  function
 VDD, VSS                  supply     1.62 to 1.98 V
 CLK                       input      10 MHz bench clock, rising edges start the cycles
 RST_N                     input      asynchronous reset, low active, released on a falling clock edge
-TEST_MODE                 input      taken at cycle 0 of each frame; high selects the injection mode
-COL_SEL1, COL_SEL0        input      column read in the readout window; it must be stable for two cycles
+TEST_MODE                 input      taken at cycle 0 of each frame, high for the injection mode
+COL_SEL1, COL_SEL0        input      column read in the readout window, held over two rising edges
 VTP                       input      test-pulse amplitude, 36 mV for 600 e- and 181 mV for 3000 e-
 SENSOR0 to SENSOR3        analog     sensor electrodes (5.5 fF, 10 pA each)
 PAD                       output     held level of the selected pixel through the follower, 10 pF load
@@ -58,12 +58,16 @@ cycles      activity
 In the readout window the column that COL_SEL selects is connected from the second cycle that the code is stable
 until the code changes or the window ends, and the bus is precharged to VPRE at every other time. A column is
 connected at most once in a window, so a return to a column already read leaves the bus at VPRE. The pad settles
-within 250 ns of a column switch.
+within 250 ns of a column switch (the settling stretch row).
+
+.. image:: pad_settling.png
 
 Results
 -------
 
 .. include:: datasheet_results.rst
+
+.. image:: gain_corners.png
 
 Overload and leakage
 --------------------

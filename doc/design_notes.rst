@@ -87,6 +87,13 @@ Bias
   gives 4.3 us and about 2.5 uW more at tt.
 - With 1 pF on each line, four presets still bump VZ by 16 to 21 mV and VG by 8 to 17 mV. Both recover within the
   frame and the pedestals do not move, so the lines were left as they are.
+- The bias block's 99 repeated units are drawn as 15 xschem instance arrays (for example M60[7:0] for the VZ
+  sink), which netlist as separate devices with their own mismatch draws. The divider is two arrays, one for
+  each leg, so that its 7/13 ratio shows. The new netlist holds the same devices with the same sizes and
+  connections as the one before, in the same order, and only the units' names changed. The startup and gain
+  benches at tt gave the same figures before and after (4.4841 us, 160.081 mV/fC). Note that a chain label that
+  xschem cannot read as a bus (TAP1:5) is taken as one net name, and a label with fewer nets than the array is
+  reused around it, both without an error, so each chain's nets are written out in full.
 
 Pad buffer and column mux
 -------------------------
@@ -119,7 +126,7 @@ Sequencer
   cycle (every ordered pair of codes in each phase) and asserts and releases RST_N at every cycle position, each
   against the reference model. The bench fails if a section did not run. A slip that takes TEST_MODE one edge
   late (``tests/faults/sequencer_test_mode_taken_late.patch``) fails 300 checks, 215 of them in the new
-  TEST_MODE section; the earlier bench caught it only by chance in its random section.
+  TEST_MODE section. The earlier bench caught it only by chance, in its random section.
 - ``flow/run.sh`` takes the sequencer through the stock ORFS flow on sky130hd with the slang front end, repairs
   timing at the slow and fast Liberty corners from the POST_CTS hook, and times both with a 5 % derate. It gives
   122 cells and 28 flops, 46.9 ns of setup slack (the RST_N recovery check at the slow corner), 0.23 ns of hold
@@ -222,7 +229,7 @@ The model against the transistors, from the model bench's figures in CI:
 - The ENC at tt is 56.6 e- against the noise bench's 70.1 e-. The reset term is 52.5 against 64.9 e-. The
   first-order loop leaves out the mirror's pole, which lets the tail's noise through: in the noise bench's
   reset run at tt the tail gives about 12 % of the frozen variance, which the model counts as zero. The series
-  term is 19.3 against 25.0 e-. We have not traced that difference; the single pole of formula (1) and the
+  term is 19.3 against 25.0 e-. We have not traced that difference. The single pole of formula (1) and the
   spectrum taken with IN held are the two places where the model and the bench differ.
 - The model's INL from 0 to 3000 e- is 0.003 to 0.031 %, against 0.04 to 0.20 % from the linearity bench. The
   model holds only the cascode's and the follower's DC curves, and we have not traced the rest of the bench's

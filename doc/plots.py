@@ -28,10 +28,11 @@ def figure(title):
     return fig, axes
 
 
-def curves(axes, data, key, scale, style):
+def curves(axes, data, key, scale, style, note=None):
     for corner, colour in CORNERS.items():
         x, y = zip(*data[corner][key])
-        axes.plot([value * scale for value in x], y, style, color=colour, label=f"model, {corner}", markersize=3)
+        label = f"model, {corner}" + (f" ({note(data[corner])})" if note else "")
+        axes.plot([value * scale for value in x], y, style, color=colour, label=label, markersize=3)
 
 
 def save(fig, axes, path, source):
@@ -77,7 +78,8 @@ def transfer_plot(sweeps, run, folder, source):
     inl = measure.inl_pct(electrons, pad)
 
     fig, axes = figure("Held pad level against charge")
-    curves(axes, sweeps, "transfer", 1e-3, "-")
+    curves(axes, sweeps, "transfer", 1e-3, "-",
+           lambda result: f"INL to 3000 e- {result['nominal']['model_inl_pct']:.3f} %")
     axes.plot([n / 1000 for n in electrons], pad, "ks", markersize=4,
               label=f"linearity bench, tt, extraction (INL {inl:.2f} %)")
     axes.set_xlabel("charge (ke-)")
