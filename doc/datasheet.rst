@@ -67,6 +67,10 @@ Results
 
 .. include:: datasheet_results.rst
 
+At tt the four pixels, the bias block and the pad buffer draw 134.3 uW at their DC operating point, against the
+channel bench's frame average of 134.8 uW. The pad buffer's sink takes two thirds of it, because it must hold the
+follower's bandwidth against the tester's 10 pF.
+
 .. image:: gain_corners.png
 
 Overload and leakage
@@ -85,9 +89,10 @@ off and the frame after it within 0.3 mV (design review R13).
 Model sweeps
 ------------
 
-``make model-sweeps`` runs the model bench at tt, ss and ff and then the model's sweeps, and writes
-``doc/model_sweeps.rst`` and the three plots below. The ENC changes little with the acquisition time, because the
-frozen reset noise (about 52 to 55 e-) sets it. The series term falls and the leakage term grows with a longer
+``make model-sweeps`` runs the model bench at tt, ss and ff and then the model's sweeps into
+``doc/model_sweeps.rst``, which names its commit, and ``make datasheet`` draws the plots below from them and from
+the signoff run above (transistor points at tt). The ENC changes little with the acquisition time, because the
+frozen reset noise (about 51 to 55 e- in the model) sets it. The series term falls and the leakage term grows with a longer
 acquisition. The transfer curve is linear far beyond the 3000 e- range and bends only as OUT nears the cascode
 ceiling. Above that the model's OUT stops 50 mV below VDD, where its OUT sweep ends.
 
@@ -103,8 +108,8 @@ Layout
 The pixel core (preamplifier, soft reset, sample switch and injection capacitor) is drawn by
 ``layout/pixel_core.tcl`` at 39.85 x 40.28 um (1605.2 um²), for a 40 um pixel pitch. Each MIM has its own area
 with only m2 and above beneath it. It has zero DRC errors in Magic and in the kit's KLayout deck, and matches its
-schematic in netgen with 35 devices and 17 ports (``signoff run signoff/pixel_core.toml``). The column mux, pad
-buffer, bias block and sequencer are not drawn.
+schematic in netgen with 35 devices and 17 ports (``signoff run signoff/pixel_core.toml`` in the same ``make
+test`` as the results above). The column mux, pad buffer, bias block and sequencer are not drawn.
 
 .. image:: pixel_core_layout.png
 

@@ -175,7 +175,7 @@ Model
 A_sf·C_hold/(C_hold + C_read)/Cf_eff with Cf_eff = Cf + (C_in + Cf)/A0 and A0 = g_m1/g_out. The pedestal is OUT at
 the end of reset, plus the reset turn-off step, the leakage drift I_leak·t_acq/Cf_eff and the sample turn-off step,
 shared with the precharged bus and passed through the follower's DC transfer. The gated series ENC is
-(C_in + Cf)·sqrt(∫S_v(f)·|K_acq(f)|² df)/q, with |K_acq|² from formula (1) of "Low noise, low power front end
+(C_in + Cf)·sqrt(∫S_v(f)·``|K_acq(f)|²`` df)/q, with ``|K_acq|²`` from formula (1) of "Low noise, low power front end
 electronics for pixelized TFA sensors" (section II.A) and tau_i = (C_in·C_out + Cf·(C_in + C_out))/(Cf·g_m1 +
 g_out·(C_in + Cf)), which follows from the nodal equations of IN and OUT. The reference prints formula (2) with
 the opposite sign on its Cf and g_ds3 terms. The frozen reset noise is sqrt(S_i·Cf_eff/(4·Gm_r))/q, the noise of

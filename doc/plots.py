@@ -1,6 +1,9 @@
 """Generates the datasheet's plots (doc/*.png but the layout picture) from the model sweeps and a signoff run."""
 import json
+import os
+import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -37,8 +40,8 @@ def curves(axes, data, key, scale, style, note=None):
 
 def save(fig, axes, path, source):
     axes.legend(fontsize=7)
-    fig.text(0.01, 0.01, f"doc/plots.py: {source}", fontsize=5.5, color="0.4")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.01, 0.01, textwrap.fill(f"doc/plots.py: {source}", 110), fontsize=5.5, color="0.4")
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(path)
     plt.close(fig)
 
@@ -47,6 +50,12 @@ def enc_plots(sweeps, run, folder, source):
     noise = Path(run) / "spec" / "noise" / "tt"
     owners = post.noise_owners(noise)
 
+    # the noise post reads the run's temperature as signoff passes it
+    temperature = re.search(r"^\.temp\s+(\S+)", (noise / "run.sp").read_text(), re.MULTILINE)
+    if not temperature:
+        raise SystemExit(f"plots.py: {noise / 'run.sp'} has no .temp line")
+    os.environ["SIGNOFF_TEMP"] = temperature.group(1)
+
     fig, axes = figure("ENC against acquisition time, 10 pA leakage")
     curves(axes, sweeps, "acquisition", 1e6, "o-")
     times = [t for t, _ in sweeps["tt"]["acquisition"]]
@@ -54,6 +63,8 @@ def enc_plots(sweeps, run, folder, source):
               markersize=4, label="noise bench, tt, extraction")
     axes.axhline(ENC_LIMIT, color="0.3", linestyle="--", linewidth=0.8, label="limit at tt, 1 us")
     axes.set_xscale("log")
+    axes.set_xticks([0.25, 0.5, 1, 2, 4], ["0.25", "0.5", "1", "2", "4"])
+    axes.minorticks_off()
     axes.set_xlabel("acquisition time (us)")
     axes.set_ylabel("ENC (e- rms)")
     save(fig, axes, folder / "enc_vs_acquisition.png", source)
