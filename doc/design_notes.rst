@@ -223,6 +223,14 @@ The same bench then runs the gain bench's frames (``benches/gain_frames.spice``)
 - A ``noise`` analysis after the DC sweeps left no plot named noise1, and a DC sweep after the transient left the
   pad at a wrong level (0.68 V). The order is now operating point, AC, noise, the DC sweeps and the transient.
 
+The second planted circuit fault (``tests/faults/pad_follower_regular_vt.patch``) draws the pad follower with
+nfet_01v8 instead of nfet_01v8_lvt. At ss the pedestal at the pad falls from 0.220 to 0.114 V, so the sink
+leaves saturation, and the gain spread over 30 mismatch samples rises from 0.0047 to 0.056 against 0.04, which
+signoff catches. The gain at ss itself stays at 123.2 mV/fC, above its row, so the fault names the spread. The
+model reads the follower from the faulty netlist: its follower gain at ss falls from 0.970 to 0.911 and its gain
+from 129.9 to 121.3 mV/fC, 1.6 % from the transistors (one run of the model bench at ss on a patched copy, outside
+CI).
+
 The model against the transistors, from the model bench's figures in CI:
 
 - The gain agrees within 0.24 to 0.53 % over the corners and the pedestal within 1 to 2 mV.

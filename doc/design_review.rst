@@ -69,7 +69,8 @@ one, or says that it is not built yet. No limit of the specification was eased b
        before the sample.
      - degrades a figure outside the specification
      - The model's leakage sweep stops where drift plus full scale reaches the cascode ceiling.
-     - not built yet: the model.
+     - model bench and ``make model-sweeps``: the largest usable leakage is 0.71, 1.22 and 0.20 nA at tt, ss and
+       ff (datasheet).
    * - R9
      - The CPU estimate left out the faults, which rerun their rows at every corner.
      - none against the 30 minute aim
@@ -116,8 +117,9 @@ at the crossings of the ranges. The figures in the second column are from those 
    * - R13
      - The reset slews at 10 nA, so a 100,000 e- hit is not cleared within one frame.
      - none against a row
-     - None in the circuit. The datasheet will give the largest hit cleared within a frame.
-     - recovery bench's 30,000 e- case (overload_recovery row). The model and datasheet are not built yet.
+     - None in the circuit. The datasheet gives the largest hit cleared within a frame.
+     - recovery bench's 30,000 e- case (overload_recovery row). Model bench: 45,000, 31,000 and 65,000 e- at
+       tt, ss and ff (datasheet).
    * - R14
      - The reset margin taken at OUT shows the Cf loop near 70 MHz and hardly the soft-reset loop near 4 MHz.
      - the reset stability row would not show the soft-reset loop
