@@ -34,7 +34,7 @@ Cout_copy out_level 0 1
 * OUT is held, so the current into the OUT source is the cascode's transconductance, and the current into
 * IN is its input capacitance. The hold is off OUT.
 xdrive_in in_g out_g hold_g low low low low low vbn vcasn vcasp vbrst vref vz vg vdd 0 pixel_core
-Vin_g in_g in_level dc 0 ac 1
+Vin_g in_g in_level dc 0 ac 0
 Vout_g out_g out_level dc 0 ac 0
 Hsense_g sense_g 0 Vout_g 1
 
@@ -43,7 +43,7 @@ Hsense_g sense_g 0 Vout_g 1
 * Its DC sweep runs the shift from 0 to 1, which takes OUT from the reset level to 50 mV below VDD.
 xdrive_out in_o out_o hold_o low low low low high vbn vcasn vcasp vbrst vref vz vg vdd 0 pixel_core
 Vin_o in_o in_level dc 0 ac 0
-Vout_o out_o out_shifted dc 0 ac 1
+Vout_o out_o out_shifted dc 0 ac 0
 Bout_shift out_shifted out_level v = v(out_sweep) * (v(vdd) - 0.05 - v(out_level))
 Vout_sweep out_sweep 0 dc 0
 
@@ -51,7 +51,7 @@ Vout_sweep out_sweep 0 dc 0
 xdrive_hold in_h out_h hold_h low low low low low vbn vcasn vcasp vbrst vref vz vg vdd 0 pixel_core
 Vin_h in_h in_level dc 0 ac 0
 Vout_h out_h out_level dc 0 ac 0
-Vhold_h hold_h out_level dc 0 ac 1
+Vhold_h hold_h out_level dc 0 ac 0
 
 * SWITCHING STEPS
 * The end of a reset phase and the sampling with the sequencer's 2 ns edges and 500 ohm outputs, for the steps
@@ -69,7 +69,7 @@ Rsample_s sample_source sample_s 500
 * Column 0 connected, the other holds parked at the precharge level, the pad loaded by 10 pF. The hold's DC
 * sweep runs the same shift as OUT's from -0.3 to 1.
 xmux hold_m hold_m1 hold_m2 hold_m3 bus high low low low low vpre vdd 0 col_mux
-Vhold_m hold_m hold_shifted dc 0 ac 1
+Vhold_m hold_m hold_shifted dc 0 ac 0
 Bhold_shift hold_shifted out_level v = v(hold_sweep) * (v(vdd) - 0.05 - v(out_level))
 Vhold_sweep hold_sweep 0 dc 0
 Cpark1 hold_m1 0 0.5p

@@ -67,7 +67,7 @@ Results
 
 .. include:: datasheet_results.rst
 
-At tt the four pixels, the bias block and the pad buffer draw 134.3 uW at their DC operating point, against the
+At tt the four pixels, the bias block and the pad buffer draw 134.4 uW at their DC operating point, against the
 channel bench's frame average of 134.8 uW. The pad buffer's sink takes two thirds of it, because it must hold the
 follower's bandwidth against the tester's 10 pF.
 
@@ -76,15 +76,14 @@ follower's bandwidth against the tester's 10 pF.
 Overload and leakage
 --------------------
 
-The soft reset returns charge at its tail current of 7 to 13 nA over the corners, so a hit larger than a few tens
-of thousands of electrons is not cleared within one 1 us reset phase. Leakage above the specification's 10 pA
-drifts OUT upward during acquisition by I/Cf. The model gives both limits at each corner from its block
+The soft reset returns charge at its tail current of 7.2 to 13.5 nA over the corners, so a hit larger than a few
+tens of thousands of electrons is not cleared within one 1 us reset phase. Leakage above the specification's
+10 pA drifts OUT upward during acquisition at a rate of I/Cf. The model gives both limits at each corner from its block
 parameters: the largest hit that the reset clears before the next sample (the slew current times the 0.9 us after
 PRESET, less the settling to the recovery limit), and the largest leakage at which the drift and a 3000 e-
 full-scale hit together stay below the cascode ceiling. The ceiling is the OUT level where the incremental charge
 gain has fallen by 1 %. The model's table above gives the figures. The recovery bench's 30,000 e- case is
-cleared at every corner (overload_recovery row), and a 100,000 e- hit at tt left the next frame's pedestal 646 mV
-off and the frame after it within 0.3 mV (design review R13).
+cleared at every corner (overload_recovery row), which agrees with the model's limit of 31,000 e- at ss.
 
 Model sweeps
 ------------
@@ -92,9 +91,10 @@ Model sweeps
 ``make model-sweeps`` runs the model bench at tt, ss and ff and then the model's sweeps into
 ``doc/model_sweeps.rst``, which names its commit, and ``make datasheet`` draws the plots below from them and from
 the signoff run above (transistor points at tt). The ENC changes little with the acquisition time, because the
-frozen reset noise (about 51 to 55 e- in the model) sets it. The series term falls and the leakage term grows with a longer
-acquisition. The transfer curve is linear far beyond the 3000 e- range and bends only as OUT nears the cascode
-ceiling. Above that the model's OUT stops 50 mV below VDD, where its OUT sweep ends.
+frozen reset noise (about 51 to 55 e- in the model) sets it. The series term and the leakage term both grow with
+a longer acquisition, the series term because the gate then passes more of the flicker noise. The transfer curve
+is linear well beyond the 3000 e- range and bends as OUT nears the cascode ceiling. The model's OUT stops 50 mV
+below VDD, where its OUT sweep ends.
 
 .. image:: enc_vs_acquisition.png
 

@@ -124,12 +124,12 @@ Sequencer
 
 - The sequencer bench now also changes TEST_MODE at every cycle of a frame, puts a new COL_SEL code on every
   cycle (every ordered pair of codes in each phase) and asserts and releases RST_N at every cycle position, each
-  against the reference model. The bench fails if a section did not run. A slip that takes TEST_MODE one edge
+  against the reference model. The bench fails if one of these new sections did not run. A slip that takes TEST_MODE one edge
   late (``tests/faults/sequencer_test_mode_taken_late.patch``) fails 300 checks, 215 of them in the new
   TEST_MODE section. The earlier bench caught it only by chance, in its random section.
 - ``flow/run.sh`` takes the sequencer through the stock ORFS flow on sky130hd with the slang front end, repairs
   timing at the slow and fast Liberty corners from the POST_CTS hook, and times both with a 5 % derate. It gives
-  122 cells and 28 flops, 46.9 ns of setup slack (the RST_N recovery check at the slow corner), 0.23 ns of hold
+  122 cells and 27 flops, 46.9 ns of setup slack (the RST_N recovery check at the slow corner), 0.23 ns of hold
   slack and no route violation, in about 85 s. The flow's ``make lvs`` fails as installed, so the run stops
   before it and the routed sequencer has no LVS.
 
@@ -184,7 +184,8 @@ path to IN and Gm_r = (1 + k)·g_mA·g_mB/(g_mA + g_mB) for a mirror ratio k. Th
 and the hold's kT/C is referred to IN through Cf_eff.
 
 The model bench (``model/bench.py``, a command bench of signoff/issapix.toml) writes one block deck around
-``benches/model_blocks.spice`` on the run's own header and netlist, so the pixel core is the extraction:
+``benches/model_blocks.spice`` on the run's own header and netlist, so the pixel core is the extraction. The
+deck holds the following.
 
 - A pixel in reset sets the levels. Copies of its IN and OUT (through 1 ohm and 1 F, so that none of its signal
   or noise passes) hold the IN and OUT of three pixels in acquisition, one driven at IN, one at OUT (with the hold
@@ -199,14 +200,16 @@ The model bench (``model/bench.py``, a command bench of signoff/issapix.toml) wr
 - A short transient of a fourth pixel gives the reset and sample turn-off steps.
 
 The same bench then runs the gain bench's frames (``benches/gain_frames.spice``) on the same netlist and compares.
-``make model-sweeps`` runs the bench at the three corners and the sweeps of ``model/sweeps.py``, and
-``model/plots.py`` draws the datasheet's three plots.
+``make model-sweeps`` runs the bench at the three corners and the sweeps of ``model/sweeps.py``, and ``make
+datasheet`` runs ``doc/plots.py``, which draws the datasheet's five plots from the sweeps and a signoff run.
 
-- The first series-noise model was a white floor plus a 1/f term fitted to S_v. The spectrum is neither: it falls
-  as about f^-0.7 from 1 kHz to 100 kHz, has a shoulder up to 1 MHz and a floor of 33 nV/√Hz above 10 MHz. At
-  1 MHz the load transistor (W/L = 1/2, g_m 24 uS against the input's 43 uS) and the VBN mirror of the bias block
-  give more than half of it, and the input devices about 15 %. The model now integrates the tabulated spectrum.
-  The white floor is 2.5 times 4kT/g_m1, which names the load's noise as the first thing to cut for a lower ENC.
+- The first series-noise model was a white floor plus a 1/f term fitted to S_v. The spectrum is neither. It falls
+  as about f^-0.7 from 1 kHz to 100 kHz, has a shoulder up to 1 MHz and a floor of 33 nV/√Hz above 10 MHz. The
+  model now integrates the tabulated spectrum. One ``.noise`` of the block deck at tt that lists every generator
+  (outside CI) shows why. At 1 MHz the bias block gives 64 % of the noise at OUT, the load transistor (W/L = 1/2,
+  g_m 24 uS against the input's 43 uS) 28 % and the input devices 7 %, and at 30 MHz the load gives 68 % and the
+  input devices 28 %. The white floor is 2.5 times 4kT over the cascode's port transconductance (37.8 uS), so the
+  load and the bias lines, not the input device, are the first things to cut for a lower series noise.
 - C_out was first taken from OUT's port with IN at AC ground, which counts Cf a second time. A test of tau_i
   against the nodal determinant found it, and the model now subtracts Cf.
 - The pedestal came out 16 mV high at tt until the reset turn-off step (-16.6 mV at OUT) was added from the
@@ -227,15 +230,17 @@ The second planted circuit fault (``tests/faults/pad_follower_regular_vt.patch``
 nfet_01v8 instead of nfet_01v8_lvt. At ss the pedestal at the pad falls from 0.220 to 0.114 V, so the sink
 leaves saturation, and the gain spread over 30 mismatch samples rises from 0.0047 to 0.056 against 0.04, which
 signoff catches. The gain at ss itself stays at 123.2 mV/fC, above its row, so the fault names the spread. The
-model reads the follower from the faulty netlist: its follower gain at ss falls from 0.970 to 0.911 and its gain
+model reads the follower from the faulty netlist. Its follower gain at ss falls from 0.970 to 0.911 and its gain
 from 129.9 to 121.3 mV/fC, 1.6 % from the transistors (one run of the model bench at ss on a patched copy, outside
 CI).
 
 The model against the transistors, from the model bench's figures in CI:
 
-- The gain agrees within 0.24 to 0.53 % over the corners and the pedestal within 1 to 2 mV.
+- The gain agrees within 0.24 to 0.53 % over the corners and the pedestal within 1 to 2 mV. Most of the
+  pedestal is read from transistor runs of the blocks (the reset level, the two switching steps and the
+  follower's DC transfer), so its agreement checks only the bus share and the leakage drift.
 - The ENC at tt is 56.6 e- against the noise bench's 70.1 e-. The reset term is 52.5 against 64.9 e-. The
-  first-order loop leaves out the mirror's pole, which lets the tail's noise through: in the noise bench's
+  first-order loop leaves out the mirror's pole, which lets the tail's noise through. In the noise bench's
   reset run at tt the tail gives about 12 % of the frozen variance, which the model counts as zero. The series
   term is 19.3 against 25.0 e-. We have not traced that difference. The single pole of formula (1) and the
   spectrum taken with IN held are the two places where the model and the bench differ.

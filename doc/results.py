@@ -88,8 +88,10 @@ def row_table(config, folder, stretch):
         for corner in CORNERS:
             text, _ = values.get((row["name"], corner), (None, None))
             cells.append(f"{float(text):.4g}" if text is not None else "")
-        if not any(cells):
-            raise SystemExit(f"results.py: no figure of row {row['name']} in {folder}")
+        expected = ["ss"] if "samples" in row else row.get("corners", CORNERS)
+        missing = [corner for corner, cell in zip(CORNERS, cells) if corner in expected and not cell]
+        if missing:
+            raise SystemExit(f"results.py: no figure of row {row['name']} at {', '.join(missing)} in {folder}")
         if "samples" in row:
             cells = [f"{cell} ({row['samples']} samples)" if cell else "" for cell in cells]
         if bench in ("sequencer", "flow"):

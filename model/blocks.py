@@ -154,26 +154,41 @@ echo "power_pad = $&power_pad"
 ANALYSES = f""".control
 set wr_vecnames
 set wr_singlescale
-ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-let omega = 2*pi*{AC_FREQUENCY:g}
-let gm_port = -real(i(vout_g))
-let c_in_port = -imag(i(vin_g))/omega
-let g_out_port = -real(i(vout_o))
-let c_out_port = -imag(i(vout_o))/omega
-let cf_port = imag(i(vin_o))/omega
-let c_hold_port = -imag(i(vhold_h))/omega
-let c_read_port = -imag(i(vhold_m))/omega
-echo "gm_port = $&gm_port"
-echo "c_in_port = $&c_in_port"
-echo "g_out_port = $&g_out_port"
-echo "c_out_port = $&c_out_port"
-echo "cf_port = $&cf_port"
-echo "c_hold_port = $&c_hold_port"
-echo "c_read_port = $&c_read_port"
+* The noise input must carry an AC magnitude, or ngspice runs no noise analysis.
+alter @vin_g[acmag] = 1
 noise v(sense_g) vin_g dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1
+* The spectrum is the first noise plot, because this is the deck's first noise analysis.
 setplot noise1
 let input_density = inoise_spectrum
 wrdata input_noise.txt input_density
+alter @vin_g[acmag] = 0
+* One port is driven at a time, because the pixels share the bias lines.
+alter @vin_g[acmag] = 1
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let gm_port = -real(i(vout_g))
+let c_in_port = -imag(i(vin_g))/(2*pi*{AC_FREQUENCY:g})
+echo "gm_port = $&gm_port"
+echo "c_in_port = $&c_in_port"
+alter @vin_g[acmag] = 0
+alter @vout_o[acmag] = 1
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let g_out_port = -real(i(vout_o))
+let c_out_port = -imag(i(vout_o))/(2*pi*{AC_FREQUENCY:g})
+let cf_port = imag(i(vin_o))/(2*pi*{AC_FREQUENCY:g})
+echo "g_out_port = $&g_out_port"
+echo "c_out_port = $&c_out_port"
+echo "cf_port = $&cf_port"
+alter @vout_o[acmag] = 0
+alter @vhold_h[acmag] = 1
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let c_hold_port = -imag(i(vhold_h))/(2*pi*{AC_FREQUENCY:g})
+echo "c_hold_port = $&c_hold_port"
+alter @vhold_h[acmag] = 0
+alter @vhold_m[acmag] = 1
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let c_read_port = -imag(i(vhold_m))/(2*pi*{AC_FREQUENCY:g})
+echo "c_read_port = $&c_read_port"
+alter @vhold_m[acmag] = 0
 dc vhold_sweep -0.3 1 0.025
 let bus_level = v(hold_m)
 let pad_level = v(pad)
@@ -248,7 +263,7 @@ def run_ngspice(folder, deck):
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+    if result.returncode != 0 or "error" in text.lower():
         bad = [line for line in text.splitlines() if "error" in line.lower()]
         raise ModelError(f"ngspice failed on {deck} (exit {result.returncode}): {'; '.join(bad[:3])}")
     return log

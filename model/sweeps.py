@@ -42,8 +42,8 @@ def sweep(parameters):
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    if result.returncode != 0:
-        return "an unknown commit"
+    if result.returncode != 0 or dirty.returncode != 0:
+        raise eq.ModelError("git cannot name the commit of the sweeps")
     return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 

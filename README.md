@@ -24,11 +24,12 @@ switch and injection capacitor) is drawn by a Magic script at a 40 um pitch, and
 power by block, overload and leakage limits, and what is not met. The table below is its summary. The extraction
 column is from `signoff run signoff/issapix.toml` (`make signoff`), in which every bench simulates the pixel core
 as extracted by Magic from `layout/pixel_core.tcl` and the shared blocks as schematics. The schematic column is
-from `signoff sim ... --schematic --samples 0` of the same circuits, in which the pixel core is its four leaf
-schematics without wire loads. The model column is from the model bench of the same `signoff run`: the Python
-model in `model/`, fed by block simulations of the extracted core at each corner. The datasheet names the commit
-of each run. Rows whose benches do not use the pixel core (stability, start-up, the schematic ENC, the sequencer
-and its flow) have one figure. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, res and cap high) and ff
+from `signoff sim ... --schematic --samples 0` of the previous revision (commit dfa5934), whose circuits this
+revision keeps, in which the pixel core is its four leaf schematics without wire loads. The bias block's
+netlist has since changed only the names of its repeated units. The model column is from the model bench of the
+same `signoff run` as the extraction column. It runs the Python model in `model/`, fed by block simulations of the
+extracted core at each corner. The datasheet names the commit of each run. Rows whose benches do not use the pixel
+core (stability, start-up and the schematic ENC) have one figure, from the schematic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, res and cap high) and ff
 (1.98 V, 85 C, res and cap low). Note that signoff's table says "on the schematic" for every row of the models
 configuration, although each run's netlist (`cells.spice` in its folder) holds pixel_core as extracted.
 
@@ -48,15 +49,15 @@ configuration, although each run's netlist (`cells.spice` in its folder) holds p
 | stability_reset | at least 45 degrees | 53.0 / 57.1 / 47.9 | | | met |
 | startup | at most 10 us | 4.48 / 6.08 / 3.70 | | | met |
 | model_gain | model against transistors, at most 5 % | | | 0.32 / 0.24 / 0.53 | met |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 (RTL in Icarus) | | | met |
-| flow_setup, flow_hold, flow_route | slack at least 0 ns, no violation | 46.9 ns, 0.23 ns, 0 (routed sequencer) | | | met |
 | enc_stretch | at most 50 e- | 65.7 | 70.1 | 56.6 | missed (stretch) |
 | settling_stretch | at most 1 mV | 0.057 / 0.038 / 0.047 | 0.044 / 0.026 / 0.031 | | met (stretch) |
 
 The verdict of `signoff run signoff/issapix.toml` is `SIGNOFF OPEN`, with the injection row in `signoff/pending`,
 and its three planted faults (the schematic's Cf, the pad follower's threshold flavour and the sequencer's mode
-decode) are caught. `signoff run signoff/pixel_core.toml` gives `SIGNOFF PASS`: the drawn core (39.85 x 40.28 um,
-40 um pitch) has zero DRC errors in Magic and in the kit's KLayout deck, matches its schematic in netgen, meets the
+decode) are caught. In the same run the sequencer's bench gives no failure and no unknown output (RTL in
+Icarus), and the sequencer routed on sky130hd has 46.9 ns of setup slack, 0.23 ns of hold slack and no route
+violation at the slow and fast corners with a 5 % derate. `signoff run signoff/pixel_core.toml` gives `SIGNOFF
+PASS`. The drawn core (39.85 x 40.28 um, 40 um pitch) has zero DRC errors in Magic and in the kit's KLayout deck, matches its schematic in netgen, meets the
 gain row as extracted, and its planted layout fault is caught. The ENC is an estimate from `.noise`, because
 ngspice has no periodic noise analysis and its devices are silent in a transient.
 
