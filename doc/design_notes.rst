@@ -223,26 +223,32 @@ datasheet`` runs ``doc/plots.py``, which draws the datasheet's five plots from t
 - In this ngspice a ``dc`` sweep whose range came from a ``$&`` vector, or from a ``set`` variable, inside an
   included control block was parsed before the operating point and failed. The sweeps now run a fixed range of a
   scale factor into a behavioural source that spans the reset level to 50 mV below VDD.
-- A ``noise`` analysis after the DC sweeps left no plot named noise1, and a DC sweep after the transient left the
-  pad at a wrong level (0.68 V). The order is now operating point, AC, noise, the DC sweeps and the transient.
+- The first block deck drove its four ports with AC at once. The pixels share the bias lines, so the drive on
+  one pixel's IN reached another's OUT current. g_out read 25 instead of 35 nS at tt (A0 1508 instead of 1081),
+  and C_out came out below C_hold, which cannot be with the hold on OUT. A reading of the deck against single-port
+  runs found it. Each port is now driven alone, in its own AC run.
+- ngspice numbers a noise analysis's plots after the analyses before it, so after four AC runs the spectrum was
+  not noise1, and a noise input source without an AC magnitude gives no noise analysis at all. A DC sweep after
+  the transient left the pad at a wrong level (0.68 V). The order is now operating point, noise (its input at 1),
+  the AC runs, the DC sweeps and the transient.
 
 The second planted circuit fault (``tests/faults/pad_follower_regular_vt.patch``) draws the pad follower with
 nfet_01v8 instead of nfet_01v8_lvt. At ss the pedestal at the pad falls from 0.220 to 0.114 V, so the sink
 leaves saturation, and the gain spread over 30 mismatch samples rises from 0.0047 to 0.056 against 0.04, which
 signoff catches. The gain at ss itself stays at 123.2 mV/fC, above its row, so the fault names the spread. The
 model reads the follower from the faulty netlist. Its follower gain at ss falls from 0.970 to 0.911 and its gain
-from 129.9 to 121.3 mV/fC, 1.6 % from the transistors (one run of the model bench at ss on a patched copy, outside
-CI).
+from 129.7 to 121.1 mV/fC, 1.7 % from the transistors (one run of the model bench at ss on a patched copy of commit
+8241020, outside CI). CI checks that the spread row fails, not that the model moves.
 
 The model against the transistors, from the model bench's figures in CI:
 
-- The gain agrees within 0.24 to 0.53 % over the corners and the pedestal within 1 to 2 mV. Most of the
+- The gain agrees within 0.41 to 0.73 % over the corners and the pedestal within 1 to 2 mV. Most of the
   pedestal is read from transistor runs of the blocks (the reset level, the two switching steps and the
   follower's DC transfer), so its agreement checks only the bus share and the leakage drift.
-- The ENC at tt is 56.6 e- against the noise bench's 70.1 e-. The reset term is 52.5 against 64.9 e-. The
+- The ENC at tt is 56.4 e- against the noise bench's 70.1 e-. The reset term is 52.5 against 64.9 e-. The
   first-order loop leaves out the mirror's pole, which lets the tail's noise through. In the noise bench's
   reset run at tt the tail gives about 12 % of the frozen variance, which the model counts as zero. The series
-  term is 19.3 against 25.0 e-. We have not traced that difference. The single pole of formula (1) and the
+  term is 18.6 against 25.0 e-. We have not traced that difference. The single pole of formula (1) and the
   spectrum taken with IN held are the two places where the model and the bench differ.
 - The model's INL from 0 to 3000 e- is 0.003 to 0.031 %, against 0.04 to 0.20 % from the linearity bench. The
   model holds only the cascode's and the follower's DC curves, and we have not traced the rest of the bench's

@@ -69,7 +69,7 @@ one, or says that it is not built yet. No limit of the specification was eased b
        before the sample.
      - degrades a figure outside the specification
      - The model's leakage sweep stops where drift plus full scale reaches the cascode ceiling.
-     - Model bench and ``make model-sweeps``. The largest usable leakage is 0.71, 1.22 and 0.20 nA at tt, ss and
+     - Model bench and ``make model-sweeps``. The largest usable leakage is 0.80, 1.30 and 0.27 nA at tt, ss and
        ff (datasheet).
    * - R9
      - The CPU estimate left out the faults, which rerun their rows at every corner.

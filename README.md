@@ -35,21 +35,21 @@ configuration, although each run's netlist (`cells.spice` in its folder) holds p
 
 | row | limit | schematic tt / ss / ff | extraction tt / ss / ff | model tt / ss / ff | status |
 |---|---|---|---|---|---|
-| gain | at least 120 mV/fC | 172.1 / 138.4 / 216.5 | 160.1 / 130.3 / 197.9 | 159.6 / 129.9 / 196.9 | met |
+| gain | at least 120 mV/fC | 172.1 / 138.4 / 216.5 | 160.1 / 130.3 / 197.9 | 159.2 / 129.7 / 196.4 | met |
 | gain_spread (30 samples at ss) | sigma/mean at most 0.04 | | 0.0047 | | met |
 | inl | at most 2 % | 0.022 / 0.026 / 0.199 | 0.137 / 0.038 / 0.204 | 0.003 / 0.030 / 0.031 | met |
 | recovery | at most 5 mV | 0.113 / 0.026 / 0.051 | 0.135 / 0.041 / 0.047 | | met |
 | overload_recovery (30,000 e-) | at most 5 mV | 0.346 / 0.110 / 0.251 | 0.366 / 1.348 / 0.321 | | met |
 | injection | at most 10 % | 0.13 / 30.55 / 25.21 | 0.22 / 28.80 / 23.26 | | open at ss and ff (design review R7) |
-| enc | at most 80 e- at tt | 65.7 | 70.1 | 56.6 | met |
+| enc | at most 80 e- at tt | 65.7 | 70.1 | 56.4 | met |
 | enc_schematic | at most 80 e- at tt | 68.5 | | | met |
 | power | at most 200 uW at tt | 134.9 | 134.8 | | met |
 | function_tt, function | at least 11.53 mV | 16.33 / 13.04 / 20.55 | 15.18 / 12.29 / 18.76 | | met |
 | stability_acquisition | at least 45 degrees | 92.4 / 98.4 / 90.3 | | | met |
 | stability_reset | at least 45 degrees | 53.0 / 57.1 / 47.9 | | | met |
 | startup | at most 10 us | 4.48 / 6.08 / 3.70 | | | met |
-| model_gain | model against transistors, at most 5 % | | | 0.32 / 0.24 / 0.53 | met |
-| enc_stretch | at most 50 e- | 65.7 | 70.1 | 56.6 | missed (stretch) |
+| model_gain | model against transistors, at most 5 % | | | 0.52 / 0.41 / 0.73 | met |
+| enc_stretch | at most 50 e- | 65.7 | 70.1 | 56.4 | missed (stretch) |
 | settling_stretch | at most 1 mV | 0.057 / 0.038 / 0.047 | 0.044 / 0.026 / 0.031 | | met (stretch) |
 
 The verdict of `signoff run signoff/issapix.toml` is `SIGNOFF OPEN`, with the injection row in `signoff/pending`,
