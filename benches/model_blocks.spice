@@ -80,3 +80,19 @@ Cpark3 hold_m3 0 0.5p
 Rpark3 hold_m3 vpre 1G
 xpad bus pad vbsf vdd_pad 0 pad_buffer
 Cload pad 0 10p
+
+* OPERATING POINT
+.control
+set num_threads=1
+op
+echo "v_in_reset = $&v(in_reset)"
+echo "v_out_reset = $&v(out_reset)"
+echo "v_vref = $&v(vref)"
+echo "v_vpre = $&v(vpre)"
+let power_bias = -i(vsupply_bias)*v(vdd)
+let power_pixel = -i(vsupply_pixel)*v(vdd)
+let power_pad = -i(vsupply_pad)*v(vdd)
+echo "power_bias = $&power_bias"
+echo "power_pixel = $&power_pixel"
+echo "power_pad = $&power_pad"
+.endc

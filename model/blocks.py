@@ -14,8 +14,6 @@ import measure  # noqa: E402
 from equations import ModelError  # noqa: E402
 
 KIT_DEVICE = "sky130_fd_pr__"
-AC_FREQUENCY = 100e3  # Hz, where every port admittance is quasi-static
-NOISE_BAND = (1e3, 100e6)  # Hz, of the input-referred spectrum
 OUT_POINTS = 241  # along OUT, for the ceiling and the transfer curve
 
 # Pixel instances of the block deck, as the operating-point queries name them.
@@ -135,95 +133,17 @@ def device_queries(roles):
     return "\n".join(lines) + "\n"
 
 
-OPERATING_POINT = """.control
-set num_threads=1
-op
-echo "v_in_reset = $&v(in_reset)"
-echo "v_out_reset = $&v(out_reset)"
-echo "v_vref = $&v(vref)"
-echo "v_vpre = $&v(vpre)"
-let power_bias = -i(vsupply_bias)*v(vdd)
-let power_pixel = -i(vsupply_pixel)*v(vdd)
-let power_pad = -i(vsupply_pad)*v(vdd)
-echo "power_bias = $&power_bias"
-echo "power_pixel = $&power_pixel"
-echo "power_pad = $&power_pad"
-.endc
-"""
-
-ANALYSES = f""".control
-set wr_vecnames
-set wr_singlescale
-* The noise input must carry an AC magnitude, or ngspice runs no noise analysis.
-alter @vin_g[acmag] = 1
-noise v(sense_g) vin_g dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1
-* The spectrum is the first noise plot, because this is the deck's first noise analysis.
-setplot noise1
-let input_density = inoise_spectrum
-wrdata input_noise.txt input_density
-alter @vin_g[acmag] = 0
-* One port is driven at a time, because the pixels share the bias lines.
-alter @vin_g[acmag] = 1
-ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-let gm_port = -real(i(vout_g))
-let c_in_port = -imag(i(vin_g))/(2*pi*{AC_FREQUENCY:g})
-echo "gm_port = $&gm_port"
-echo "c_in_port = $&c_in_port"
-alter @vin_g[acmag] = 0
-alter @vout_o[acmag] = 1
-ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-let g_out_port = -real(i(vout_o))
-let c_out_port = -imag(i(vout_o))/(2*pi*{AC_FREQUENCY:g})
-let cf_port = imag(i(vin_o))/(2*pi*{AC_FREQUENCY:g})
-echo "g_out_port = $&g_out_port"
-echo "c_out_port = $&c_out_port"
-echo "cf_port = $&cf_port"
-alter @vout_o[acmag] = 0
-alter @vhold_h[acmag] = 1
-ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-let c_hold_port = -imag(i(vhold_h))/(2*pi*{AC_FREQUENCY:g})
-echo "c_hold_port = $&c_hold_port"
-alter @vhold_h[acmag] = 0
-alter @vhold_m[acmag] = 1
-ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-let c_read_port = -imag(i(vhold_m))/(2*pi*{AC_FREQUENCY:g})
-echo "c_read_port = $&c_read_port"
-alter @vhold_m[acmag] = 0
-dc vhold_sweep -0.3 1 0.025
-let bus_level = v(hold_m)
-let pad_level = v(pad)
-wrdata pad_transfer.txt bus_level pad_level
-dc vout_sweep 0 1 0.025
-let out_level = v(out_o)
-let out_current = -i(vout_o)
-wrdata out_sweep.txt out_level out_current
-tran 1n 2.2u
-meas tran out_before find v(out_s) at=0.99u
-meas tran out_after find v(out_s) at=1.05u
-meas tran out_sampled find v(out_s) at=1.99u
-meas tran hold_after find v(hold_s) at=2.05u
-let reset_step = out_after - out_before
-let sample_step = hold_after - out_sampled
-echo "reset_step = $&reset_step"
-echo "sample_step = $&sample_step"
-.endc
-"""
-
-
 def write_decks(folder, header, netlist):
     roles = pixel_roles(flat_devices(netlist, "pixel_core"))
     folder = Path(folder)
     (folder / "queries.spice").write_text(device_queries(roles))
-    (folder / "operating_point.spice").write_text(OPERATING_POINT)
-    (folder / "analyses.spice").write_text(ANALYSES)
     deck = [
         "* Issapix model parameters at one corner",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'benches' / 'model_blocks.spice'}",
-        ".include operating_point.spice",
         ".include queries.spice",
-        ".include analyses.spice",
+        f".include {ROOT / 'benches' / 'model_analyses.spice'}",
         ".end",
     ]
     (folder / "blocks.sp").write_text("\n".join(deck) + "\n")

@@ -48,11 +48,11 @@ def commit():
 
 
 def table(rows, header):
+    """A reStructuredText simple table, with a blank line after it."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return lines + [rule]
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()  # noqa: E731
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
 
 
 def write_results(results, path, run):
@@ -76,14 +76,14 @@ def write_results(results, path, run):
                      f"{nominal['enc_e']:.1f}"])
     lines += table(rows, ["corner", "OUT ceiling (V)", "largest leakage (nA)", "largest hit cleared (e-)",
                           "INL 0-3000 e- (%)", "ENC (e-)"])
-    lines += ["", "ENC against acquisition time (10 pA)", "------------------------------------", ""]
+    lines += ["ENC against acquisition time (10 pA)", "------------------------------------", ""]
     rows = [[f"{t * 1e6:.3f}"] + [f"{results[c]['acquisition'][i][1]:.1f}" for c in results]
             for i, t in enumerate(ACQUISITION_TIMES)]
     lines += table(rows, ["t_acq (us)"] + [f"ENC {c} (e-)" for c in results])
-    lines += ["", "ENC against leakage (1 us)", "--------------------------", ""]
+    lines += ["ENC against leakage (1 us)", "--------------------------", ""]
     for corner, result in results.items():
         rows = [[f"{i * 1e12:.1f}", f"{enc:.1f}"] for i, enc in result["leakage"]]
-        lines += [f"{corner}:", ""] + table(rows, ["leakage (pA)", "ENC (e-)"]) + [""]
+        lines += [f"{corner}:", ""] + table(rows, ["leakage (pA)", "ENC (e-)"])
     lines += ["Transfer curve at the pad", "-------------------------", ""]
     rows = [[f"{n:.0f}"] + [f"{results[c]['transfer'][i][1]:.4f}" for c in results]
             for i, n in enumerate(TRANSFER_ELECTRONS) if i % 4 == 0]

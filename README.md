@@ -22,7 +22,8 @@ switch and injection capacitor) is drawn by a Magic script at a 40 um pitch, and
 
 `doc/datasheet.rst` is the datasheet: pins, frame timing, every figure with its limit, corner, source and run,
 power by block, overload and leakage limits, and what is not met. The table below is its summary. The extraction
-column is from `signoff run signoff/issapix.toml` (`make signoff`), in which every bench simulates the pixel core
+column is from `signoff run signoff/issapix.toml` in `make test` at commit 8241020 (the datasheet's run, which the
+clean-clone CI below repeated with the same figures), in which every bench simulates the pixel core
 as extracted by Magic from `layout/pixel_core.tcl` and the shared blocks as schematics. The schematic column is
 from `signoff sim ... --schematic --samples 0` of the previous revision (commit dfa5934), whose circuits this
 revision keeps, in which the pixel core is its four leaf schematics without wire loads. The bias block's
