@@ -183,9 +183,10 @@ a first-order loop whose band is Gm_r/(4·Cf_eff), with S_i = 2q·I for each pai
 path to IN and Gm_r = (1 + k)·g_mA·g_mB/(g_mA + g_mB) for a mirror ratio k. The leakage term is sqrt(I·t_acq/q)
 and the hold's kT/C is referred to IN through Cf_eff.
 
-The model bench (``model/bench.py``, a command bench of signoff/issapix.toml) writes one block deck around
-``benches/model_blocks.spice`` on the run's own header and netlist, so the pixel core is the extraction. The
-deck holds the following.
+The model bench (``model/bench.py``, a command bench of signoff/issapix.toml) writes one block deck on the run's
+own header and netlist, so the pixel core is the extraction. It includes the circuit and operating point of
+``benches/model_blocks.spice``, the device queries that the bench writes for the roles it finds in the netlist, and
+the analyses of ``benches/model_analyses.spice``. The deck holds the following.
 
 - A pixel in reset sets the levels. Copies of its IN and OUT (through 1 ohm and 1 F, so that none of its signal
   or noise passes) hold the IN and OUT of three pixels in acquisition, one driven at IN, one at OUT (with the hold
