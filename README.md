@@ -80,8 +80,9 @@ configuration in `signoff/`):
 
     make test
 
-CI runs `.ci/run`, which installs what it uses and then runs `make test`. On a clean clone of commit 490fb05 with
-an empty HOME it took 404 s of wall time on 8 cores, and gave the same figures as the datasheet's run.
+CI runs `.ci/run`, which installs what it uses and then runs `make test`. On a clean clone of commit 871b1c9 with
+an empty HOME it took 413 s of wall time on 8 cores, and gave the same figures as the datasheet's run. A clone
+with no `../shared/lock` beside it reports the lock check as not applicable. `signoff lock` in the project passes.
 
 The layout is built by `make layout` (into `build/gds/`), its picture by `make layout-picture` (KLayout's Python
 module in `$PYTHON_EXE`), and the crossings by `make crossings`, which took 10 minutes on 8 cores. `make
