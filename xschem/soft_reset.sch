@@ -15,11 +15,26 @@ C {ipin.sym} -500 -90 0 0 {name=p8 lab=PRESET}
 C {iopin.sym} -500 -60 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -500 -30 0 0 {name=p10 lab=VSS}
 T {TAIL AND STEERING} -20 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MT L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=T}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VBRST}
-C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MT1 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=lt1 lab=T}
+C {lab_pin.sym} -20 -300 0 0 {name=lt2 lab=VBRST}
+C {lab_pin.sym} 20 -270 0 0 {name=lt3 lab=TMID}
+C {lab_pin.sym} 20 -300 0 0 {name=lt4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -300 0 0 {name=MT2 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -330 0 0 {name=lt5 lab=T}
+C {lab_pin.sym} -320 -300 0 0 {name=lt6 lab=VBRST}
+C {lab_pin.sym} -280 -270 0 0 {name=lt7 lab=TMID}
+C {lab_pin.sym} -280 -300 0 0 {name=lt8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=MT3 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -480 0 0 {name=lt9 lab=TMID}
+C {lab_pin.sym} -20 -450 0 0 {name=lt10 lab=VBRST}
+C {lab_pin.sym} 20 -420 0 0 {name=lt11 lab=VSS}
+C {lab_pin.sym} 20 -450 0 0 {name=lt12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -450 0 0 {name=MT4 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -480 0 0 {name=lt13 lab=TMID}
+C {lab_pin.sym} -320 -450 0 0 {name=lt14 lab=VBRST}
+C {lab_pin.sym} -280 -420 0 0 {name=lt15 lab=VSS}
+C {lab_pin.sym} -280 -450 0 0 {name=lt16 lab=VSS}
 T {long L: 10 nA, always on} 60 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MS1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l5 lab=Z}
@@ -32,26 +47,26 @@ C {lab_pin.sym} -20 0 0 0 {name=l10 lab=RSTB}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=T}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VSS}
 T {FEEDBACK PAIR} 380 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MA L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l13 lab=MIR}
 C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=GA}
 C {lab_pin.sym} 420 -270 0 0 {name=l15 lab=Z}
 C {lab_pin.sym} 420 -300 0 0 {name=l16 lab=VSS}
 T {short L: small channel charge at turn-off} 460 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MB L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MB L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 0 {name=l17 lab=IN}
 C {lab_pin.sym} 380 -150 0 0 {name=l18 lab=VREF}
 C {lab_pin.sym} 420 -120 0 0 {name=l19 lab=Z}
 C {lab_pin.sym} 420 -150 0 0 {name=l20 lab=VSS}
 T {matches MA} 460 -160 0 0 0.2 0.2 {}
 T {RETURN MIRROR} 780 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M7 L=2 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l22 lab=MIR}
 C {lab_pin.sym} 820 -270 0 0 {name=l23 lab=MIR}
 C {lab_pin.sym} 820 -300 0 0 {name=l24 lab=VDD}
 T {short L: mirror pole above crossover} 860 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=M8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=M8 L=2 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 780 -150 0 0 {name=l26 lab=MIR}
 C {lab_pin.sym} 820 -120 0 0 {name=l27 lab=IN}
