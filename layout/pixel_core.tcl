@@ -14,7 +14,7 @@
 # columns from each NMOS terminal to the PMOS one over it.
 # IN has no track: an m4 spine at the left edge joins Cf, Cinj, M1's gate, MB's drain and M8's drain.
 
-# DEVICES: the only place for sizes. name model W L fingers drain gate source (nets as in the schematic;
+# DEVICES: the only place for sizes. MT is one unit of the 2 x 2 tail. name model W L fingers drain gate source (nets as in the schematic;
 # the bulk is VSS for nfets and VDD for pfets). A size change is one line here.
 set devices {
     M1      pfet_01v8_lvt 10   0.5  4  NP      IN      VDD
@@ -24,10 +24,10 @@ set devices {
     MT      nfet_01v8     0.5  4    1  T       VBRST   VSS
     MS1     nfet_01v8     0.42 0.15 1  Z       RST     T
     MS2     nfet_01v8     0.42 0.15 1  VDD     RSTB    T
-    MA      nfet_01v8     1    0.5  2  MIR     GA      Z
-    MB      nfet_01v8     1    0.5  2  IN      VREF    Z
-    M7      pfet_01v8     0.42 0.5  1  MIR     MIR     VDD
-    M8      pfet_01v8     0.42 0.5  1  IN      MIR     VDD
+    MA      nfet_01v8     0.42 0.5  1  MIR     GA      Z
+    MB      nfet_01v8     0.42 0.5  1  IN      VREF    Z
+    M7      pfet_01v8     0.84 2    1  MIR     MIR     VDD
+    M8      pfet_01v8     0.84 2    1  IN      MIR     VDD
     MC1     pfet_01v8     0.42 0.5  1  Z       RST     VDD
     MC2     pfet_01v8     0.42 0.5  1  MIR     RST     VDD
     MP1     nfet_01v8     0.42 0.15 1  Z       PRESET  VZ
@@ -61,16 +61,17 @@ set mims {
 # (flip 0: drain west), and the channels of gate, drain and source. lo, hic and hi are the control
 # channels, loc the soft reset's middle channel and main the right-hand one; VSS, VDD and VDDC go to
 # the tap strips, "-" is a terminal strapped on m1 to its neighbour's, "end" one wired by hand.
-# MA and MB are one ABBA array (MAB); M1 and M2 are multi-finger. PMOS of row c belong to the cluster.
+# MA and MB share one diffusion (MAB), and so do M8 and M7 (MM); M1 and M2 are multi-finger. JOGS is
+# an empty slot for the columns that join the control channels. PMOS of row c belong to the cluster.
 set nrow {
-    MAB 6.38 0 - - -
+    MAB 5.2 0 - - -
     MP3 0.2 0 lo - lo
     MG3 0.35 0 lo end end
     MG1 0.2 1 lo lo -
     MP1 0.2 1 lo - lo
     MS1 0.2 0 lo end -
     MS2 0.2 1 lo VDDC loc
-    MT  0.3 0 lo loc VSS
+    JOGS 0.3 0 - - -
     MI1 0.3 0 lo lo VSS
     MI3 0.3 0 lo lo VSS
     M3  0.3 0 main lo main
@@ -80,8 +81,7 @@ set nrow {
 }
 set prow {
     M1  p 2.0 0 end hi VDD
-    M8  c 0.25 0 end end VDDC
-    M7  c 0.2 0 end end VDDC
+    MM  c 0.25 0 end end VDDC
     MP2 c 0.2 1 hic end hic
     MC2 c 0.2 0 hic - VDDC
     MG4 c 0.3 1 hic end hic
@@ -94,7 +94,7 @@ set prow {
     SM2 p 0.3 1 main hi main
 }
 # m1 straps between neighbours' contacts: device terminal device terminal
-set straps {MAB 6 MP3 d  MG3 s MG1 s  MP1 d MS1 d  MS1 s MS2 s  MP2 d MC2 d  MG4 d MG2 d}
+set straps {MAB mir MP3 d  MG3 s MG1 s  MP1 d MS1 d  MS1 s MS2 s  MP2 d MC2 d  MG4 d MG2 d}
 set jnrow {JM1 2.2  JM2 0.6  JM3 0.6}
 set jprow {JM4 6.6}
 
@@ -111,7 +111,7 @@ set PITCH 0.7
 set YJN 1.4 ; set YJT 3.3
 # Tracks (index from the row or the rail side). Nets on one index must not overlap in x.
 set tracks {
-    lo   {VZ 0  VBRST 0  RSTB 1  RST 2  OUT 3  PRESETB 4  PRESET 5  VG 6}
+    lo   {VG 0  VZ 1  VBRST 1  RSTB 2  RST 3  OUT 4  PRESETB 5  PRESET 6}
     loc  {Z 0  T 0  GA 1}
     main {NN 0  HOLD 0  VCASN 1  SAMPLE 1  VBN 2  SAMPLEB 2  VCASP 3}
     hic  {PRESETB 0  PRESET 1  RST 2  OUT 3  VG 4  VREF 5}
@@ -358,69 +358,111 @@ foreach x {0.95 39.45} {
     vwire m1 $x $YSP $YRP 0.3
 }
 
+# PLACEMENT
+# Every row device gets its x before anything is drawn. A cluster PMOS that shares a net with an NMOS
+# partner sits over it so that one column joins them; where it needs more room, the partner's gap grows
+# and both rows are placed again. Row c (the cluster) and row p keep their own x.
+proc pair_pitch {} { return [expr {[p MA l] + 0.29}] }
+proc mirror_pitch {} { return [expr {[p M8 l] + 0.29}] }
+proc nhalf {name side flip gchan dchan schan} {
+    switch $name {
+        MAB { return [expr {[pair_pitch] + 0.55}] }
+        JOGS { return 2.8 }
+        default { return [extent $name $side n $flip $gchan $dchan $schan] }
+    }
+}
+proc phalf {name side flip gchan dchan schan} {
+    switch $name {
+        MM { return [expr {[mirror_pitch] + 0.55}] }
+        M1 - M2 { return [expr {[p $name nf] * ([p $name l] + 0.29) / 2. + 0.3}] }
+        default { return [extent $name $side p $flip $gchan $dchan $schan] }
+    }
+}
+set partner {MM MAB MG4 MG3 MC1 MP1 MI2 MI1 MI4 MI3}
+set start {c 1.9 p 0.0}
+set extra [dict create]
+for {set pass 0} {$pass < 20} {incr pass} {
+    set x 0.0
+    foreach {name gap flip gchan dchan schan} $nrow {
+        if {[dict exists $extra $name]} { set gap [expr {$gap + [dict get $extra $name]}] }
+        set x [expr {$x + $gap + [nhalf $name -1 $flip $gchan $dchan $schan]}]
+        set xdev($name) $x
+        set x [expr {$x + [nhalf $name 1 $flip $gchan $dchan $schan]}]
+    }
+    set nend $x
+    set align [dict create \
+        MM [expr {$xdev(MAB) + [pair_pitch] - [mirror_pitch]}] \
+        MG4 $xdev(MG3) \
+        MC1 [expr {$xdev(MP1) + [dx MP1] + [dx MC1]}] \
+        MI2 $xdev(MI1) MI4 $xdev(MI3)]
+    array set xrow $start
+    set short 0
+    foreach {name row gap flip gchan dchan schan} $prow {
+        set x [expr {$xrow($row) + $gap + [phalf $name -1 $flip $gchan $dchan $schan]}]
+        if {[dict exists $align $name]} {
+            set xa [dict get $align $name]
+            if {$xa < $x - 0.001} {
+                set room [expr {$x - $xa}]
+                set other [dict get $partner $name]
+                dict set extra $other [expr {([dict exists $extra $other] ? [dict get $extra $other] : 0) + $room}]
+                set short 1
+            }
+            set x [expr {max($x, $xa)}]
+        }
+        set xdev($name) $x
+        set xrow($row) [expr {$x + [phalf $name 1 $flip $gchan $dchan $schan]}]
+    }
+    if {!$short} break
+}
+if {$short} { error "the rows found no placement in $pass passes" }
+puts "NMOS row ends at $nend, cluster row at $xrow(c), PMOS row at $xrow(p), gaps grown: $extra"
+if {$nend > $W - 0.3 || $xrow(c) > $W - 0.3 || $xrow(p) > $W - 0.3} { error "a row runs past the cell edge" }
+
 # NMOS ROW
 set term [dict create]
-set x 0.0
 foreach {name gap flip gchan dchan schan} $nrow {
+    set x $xdev($name)
+    if {$name eq "JOGS"} continue
     if {$name eq "MAB"} {
-        # ABBA: dummy A B B A dummy, fingers of W/2; contacts MIR MIR Z IN Z MIR MIR; dummies all on MIR
-        set x [expr {$x + $gap + 2.7}] ; set xab $x
-        set w [expr {[p MA w] / 2.}] ; set l [p MA l] ; set pf [expr {$l + 0.29}]
+        # MB and MA as two fingers on one diffusion, contacts IN, Z and MIR from west to east. No dummies,
+        # so MIR carries MA's drain alone.
+        set w [p MA w] ; set l [p MA l] ; set pf [pair_pitch]
         set y0 [expr {$YN + $w/2.}] ; set yg [expr {$y0 + $w/2. + 0.275}]
-        # Contacts 1, 3 and 5 (MIR IN MIR) come without m1. IN's takes its mcon below the diffusion,
-        # because m1 on it would face Z's contacts on both sides.
-        set c [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf 6 guard 0 topc 1 botc 0 viasrc 0]
+        set c [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf 2 guard 0 topc 1 botc 0]
         box 0 0 0 0 ; getcell $c child 0 0 parent [g $x]um [g [expr {$y0 + 0.155}]]um ; identify XMAB
-        for {set i 0} {$i <= 6} {incr i} { set xc($i) [expr {$x + ($i - 3) * $pf}] }
-        for {set i 0} {$i < 6} {incr i} { set xf($i) [expr {$x + ($i - 2.5) * $pf}] }
-        set ylo [expr {$YN - 0.25}]
-        rect li [expr {$xc(3) - 0.085}] [expr {$ylo - 0.15}] [expr {$xc(3) + 0.085}] [expr {$YN + 0.1}]
-        at $xc(3) $ylo 0.17 ; paint mcon
-        # MIR contacts 1 and 5 join the outer ones on li under the dummy gates
-        foreach {i j} {0 1 5 6} {
-            rect li [expr {$xc($i) - 0.085}] [expr {$YN - 0.25}] [expr {$xc($j) + 0.085}] [expr {$YN + 0.1}]
-        }
-        foreach {cc ff} {0 0 6 5} {
-            vwire m1 $xc($cc) $y0 $yg 0.23
-            hwire m1 $xc($cc) $xf($ff) $yg 0.23
-        }
-        # B gates (fingers 2 and 3) joined on m1
-        hwire m1 $xf(2) $xf(3) $yg 0.23
-        via1 $xf(2) $yg h ; drop [p MB g] $xf(2) $yg hic
-        foreach i {1 4} { via1 $xf($i) $yg h ; drop [p MA g] $xf($i) $yg loc }
-        via1 $xc(3) $ylo ; set xmb $xc(3) ; set ymb $ylo
-        foreach i {2 4} { via1 $xc($i) $y0 ; drop [p MA s] $xc($i) $y0 loc }
-        # MIR leaves on columns from the outer contacts
-        dict set term MAB 0 [list $xc(0) $y0]
-        dict set term MAB 6 [list $xc(6) $y0]
-        set xdev(MAB) $x
-        set x [expr {$x + 2.7}]
+        set xb [expr {$x - $pf / 2.}] ; set xa [expr {$x + $pf / 2.}]
+        via1 $xb $yg h ; drop [p MB g] $xb $yg hic
+        via1 $xa $yg h ; drop [p MA g] $xa $yg loc
+        via1 $x $y0 ; drop [p MA s] $x $y0 loc
+        # IN leaves below the diffusion, away from the gates
+        set xmb [expr {$x - $pf}] ; set ymb [expr {$YN - 0.25}]
+        vwire m1 $xmb $ymb $y0 0.23
+        via1 $xmb $ymb
+        dict set term MAB mir [list [expr {$x + $pf}] $y0]
         continue
     }
-    set x [expr {$x + $gap + [extent $name -1 n $flip $gchan $dchan $schan]}]
     dev $name $x n $flip $gchan $dchan $schan
-    set xdev($name) $x
-    set x [expr {$x + [extent $name 1 n $flip $gchan $dchan $schan]}]
 }
-puts "NMOS row ends at $x"
 
 # PMOS ROWS
-# Where a cluster PMOS shares a net with the NMOS below, it sits over it so that one column joins them.
-set align [dict create]
-dict set align M8 [lindex [dict get $term MAB 0] 0]
-dict set align MI2 $xdev(MI1)
-dict set align MI4 $xdev(MI3)
-set x 0.0
 foreach {name row gap flip gchan dchan schan} $prow {
-    switch $name {
-        MG4 { dict set align MG4 $xdev(MG3) }
-        MC1 { dict set align MC1 [expr {$xdev(MP1) + [dx MP1] + [dx MC1]}] }
+    set x $xdev($name)
+    if {$name eq "MM"} {
+        # M8 and M7 as two fingers on one diffusion, contacts IN, VDD and MIR from west to east; both
+        # gate pads face the MIR bar below
+        set w [p M8 w] ; set l [p M8 l] ; set pf [mirror_pitch]
+        set y0 [expr {$YPC - $w/2.}] ; set yg [expr {$y0 - $w/2. - 0.32}]
+        set c [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w $w l $l nf 2 guard 0 topc 0 botc 1]
+        box 0 0 0 0 ; getcell $c child 0 0 parent [g $x]um [g [expr {$y0 - 0.18}]]um ; identify XMM
+        vwire m1 $x $y0 $YSPC 0.23
+        dict set term M8 d [list [expr {$x - $pf}] $y0]
+        dict set term M8 g [list [expr {$x - $pf / 2.}] $yg]
+        dict set term M7 d [list [expr {$x + $pf}] $y0]
+        continue
     }
     if {$name eq "M1" || $name eq "M2"} {
         # multi-finger: fingers of W/nf, gate pads joined on m1 below, one via
         set nf [p $name nf] ; set w [expr {double([p $name w]) / $nf}] ; set l [p $name l] ; set pf [expr {$l + 0.29}]
-        set half [expr {$nf * $pf / 2. + 0.3}]
-        set x [expr {$x + $gap + $half}]
         set y0 [expr {$YP - $w/2.}] ; set yg [expr {$y0 - $w/2. - 0.32}]
         place $name $x $y0 topc 0 botc 1
         for {set i 0} {$i <= $nf} {incr i} { set xc($i) [expr {$x + ($i - $nf/2.) * $pf}] }
@@ -443,21 +485,10 @@ foreach {name row gap flip gchan dchan schan} $prow {
                 via1 $xc($i) $yv ; drop $net $xc($i) $yv $chan
             }
         }
-        set xdev($name) $x
-        set x [expr {$x + $half}]
         continue
     }
-    set x [expr {$x + $gap + [extent $name -1 p $flip $gchan $dchan $schan]}]
-    if {[dict exists $align $name]} {
-        set xa [dict get $align $name]
-        if {$xa < $x - 0.001} { error "$name needs [expr {$x - $xa}] um more room to sit at $xa" }
-        set x $xa
-    }
     dev $name $x $row $flip $gchan $dchan $schan
-    set xdev($name) $x
-    set x [expr {$x + [extent $name 1 p $flip $gchan $dchan $schan]}]
 }
-puts "PMOS row ends at $x"
 
 # STRAPS AND COLUMNS
 foreach {da ta db tb} $straps {
@@ -480,17 +511,15 @@ proc column {net x y1 y2 args} {
     }
 }
 
-# MIR: one m1 bar under the mirror joins M8's and M7's gates, M7's drain and MP2's drain; columns
-# drop from it to MAB's outer contacts (contact 6 is strapped to MP3).
+# MIR: one m1 bar under the mirror joins both gate pads, M7's drain and MP2's drain; one column drops
+# from it to the pair's MIR contact, which is strapped to MP3.
 lassign [dict get $term M8 g] xg8 ybar
 lassign [dict get $term M7 d] xd7 yd7
 lassign [dict get $term MP2 d] xd2 yd2
-lassign [dict get $term MAB 0] xc0 yc0
-lassign [dict get $term MAB 6] xc6 yc6
-hwire m1 $xg8 [expr {max($xc6, $xd2)}] $ybar 0.26
+lassign [dict get $term MAB mir] xcm ycm
+hwire m1 $xg8 [expr {max($xd7, $xd2)}] $ybar 0.26
 foreach xd [list $xd7 $xd2] { vwire m1 $xd [expr {$YPC - 0.21}] $ybar 0.23 }
-column MIR $xc0 $yc0 $ybar
-column MIR $xc6 $yc6 $ybar
+column MIR $xcm $ycm $ybar
 # GA: the straps of MG3 and MG1 and of MG4 and MG2 joined where they overlap
 set x1 [expr {max([lindex [dict get $term MG3 s] 0], [lindex [dict get $term MG4 d] 0])}]
 set x2 [expr {min([lindex [dict get $term MG1 s] 0], [lindex [dict get $term MG2 d] 0])}]
@@ -507,10 +536,11 @@ hwire m1 $xv $xv3 $yv3 0.23
 column VREF $xv $yv3 $yv
 
 # JOGS BETWEEN THE CHANNELS
-# RST, PRESET, OUT, VG and PRESETB run in more than one control channel; each joins its tracks on
-# an m2 column over MT's long gate. PRESETB and RSTB also leave the inverters on their drains' columns.
-foreach {net dx chans} {RST -1.7 {lo hic hi} PRESET -1.0 {lo hic hi} OUT 0.5 {lo hic hi} VG 1.2 {lo hic} PRESETB 1.9 {hic hi}} {
-    set xj [expr {$xdev(MT) + $dx}]
+# VG, OUT, RST, PRESET and PRESETB run in more than one control channel; each joins its tracks on an
+# m2 column in the row's empty slot. VG keeps to the east end, away from PRESET and RST, and T passes
+# down to the tail at the west end. PRESETB and RSTB also leave the inverters on their drains' columns.
+foreach {net dx chans} {OUT -1.4 {lo hic hi} RST -0.7 {lo hic hi} PRESET 0.0 {lo hic hi} PRESETB 0.7 {hic hi} VG 2.1 {lo hic}} {
+    set xj [expr {$xdev(JOGS) + $dx}]
     set ys {}
     foreach chan $chans {
         set y [dict get $chan_y $chan $net]
@@ -526,6 +556,39 @@ foreach {lower upper} {MI1 MI2 MI3 MI4} {
     if {$upper eq "MI2"} { via1 $xu $yu }
     m2v [p $lower d] $xl $yl $yu
 }
+
+# TAIL
+# The soft reset's tail, 2 x 2 units of MT, lies below the rows between the small MIMs and C_hold: two
+# in parallel from T to TMID (upper) over two in parallel from TMID to VSS (lower), gate pads facing each
+# other across one VBRST bar. T comes down from its middle track at the west end of the slot, and VBRST
+# from its low track just west of it.
+set tw [p MT w] ; set tl [p MT l] ; set tpf [expr {$tl + 0.29}]
+set xtd [expr {$xdev(JOGS) - 2.1}] ; set xvb [expr {$xtd - 0.7}]
+set xtail [expr {$xvb - $tpf - 0.5}]
+if {$xtail - $tpf - 0.5 < 6.5} { error "the tail at $xtail runs into the plates of Cf and Cinj" }
+set ytap 9.0 ; set ylow_t [expr {$ytap + 0.95}] ; set yup_t [expr {$ylow_t + 1.6}]
+tap_rail [expr {$xtail - $tpf - 0.45}] [expr {$xtail + $tpf + 0.45}] $ytap p
+foreach {yd topc botc name} [list $ylow_t 1 0 XMTB $yup_t 0 1 XMTA] {
+    set c [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $tw l $tl nf 2 guard 0 topc $topc botc $botc]
+    box 0 0 0 0 ; getcell $c child 0 0 parent [g $xtail]um [g [expr {$yd + ($topc ? 0.155 : -0.155)}]]um ; identify $name
+}
+set ypb [expr {$ylow_t + $tw/2. + 0.275}] ; set ypa [expr {$yup_t - $tw/2. - 0.275}]
+set ytb [expr {$yup_t + 0.6}] ; set yvb [expr {($ypa + $ypb) / 2.}]
+foreach side {-1 1} {
+    set xo [expr {$xtail + $side * $tpf}] ; set xf [expr {$xtail + $side * $tpf / 2.}]
+    vwire m1 $xo $ylow_t $ytap 0.23
+    vwire m1 $xo $yup_t $ytb 0.23
+    via1 $xo $ytap h
+}
+# one m1 plate over both rows of gate pads
+rect m1 [expr {$xtail - $tpf / 2. - 1.2}] [expr {$ypb - 0.13}] [expr {$xvb + 0.13}] [expr {$ypa + 0.13}]
+# TMID joins the middle contacts on m2, over the VBRST bar
+via1 $xtail $ylow_t ; via1 $xtail $yup_t ; vwire m2 $xtail $ylow_t $yup_t 0.2
+hwire m1 [expr {$xtail - $tpf}] $xtd $ytb 0.23
+set yvt [dict get $chan_y lo VBRST]
+via1 $xvb $yvb h ; m2v VBRST $xvb $yvb $yvt ; trackvia lo VBRST $xvb $yvt ; dict lappend drops "lo VBRST" $xvb
+set ytt [dict get $chan_y loc T]
+via1 $xtd $ytb h ; m2v T $xtd $ytb $ytt ; trackvia loc T $xtd $ytt ; dict lappend drops "loc T" $xtd
 
 # INJECTION SWITCH (BOTTOM LEFT)
 tap_rail 0.7 18.6 $yrail(inj,n) p
@@ -589,17 +652,18 @@ set xshield 1.6
 stack12 $xshield $YRN
 foreach layer {m1 m3} { vwire $layer $xshield $YRN 31.0 0.3 }
 vwire m2 $xshield $YSN 31.0 0.3 ; stack12 $xshield $YSN
-lassign [dict get $term MT s] xse
-hwire m3 [expr {$xshield - 0.15}] [expr {$xse + 0.2}] $YSN 0.34
-via2 $xse $YSN
-set xpw [expr {$xdev(M8) - 0.5}]
+set xse [expr {$xdev(JOGS) - 2.6}]
+hwire m3 [expr {$xshield - 0.15}] $xse $YSN 0.34
+set xpw [expr {$xdev(MM) - [mirror_pitch] - 0.5}]
 lassign [dict get $term MS2 d] xpe
 tap_rail [expr {$xpw - 0.2}] [expr {$xpe + 0.3}] $YSPC n
 hwire m3 [expr {$xpw - 0.2}] [expr {$xpe + 0.2}] $YSPC 0.34
 stack12 $xpw $YSPC ; via2 $xpe $YSPC
 # MC1's source lands next to MS2's drain on the strip
 hwire m2 [expr {$xdev(MC1) + [dx MC1] + 0.55}] $xpe $YSPC 0.36
-foreach x [list $xpw $xpe] { vwire m1 $x $YSPC $YSP 0.3 }
+# The west tie clears M1, which sits over the mirror.
+set xtie [expr {max($xpw, $xdev(M1) + [phalf M1 1 0 - - -] + 0.3)}]
+foreach x [list $xtie $xpe] { vwire m1 $x $YSPC $YSP 0.3 }
 
 # MIMS THROUGH THE KIT'S GENERATOR
 foreach {name w l top bot cx cy} $mims {

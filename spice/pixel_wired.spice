@@ -16,13 +16,13 @@ xloads IN OUT OUT xpreamp.NP xreset.Z xreset.MIR xreset.GA xreset.RSTB xreset.PR
 .subckt pixel_loads IN CF OUT NP Z MIR GA RSTB PRESETB PLATE VSS zmir_load=1
 Cw_cf IN CF 0.37f
 Cw_inject IN PLATE 0.2f
-Cw_in IN VSS 6.6f
-Cw_out OUT VSS 17.5f
-Cw_np NP VSS 8.2f
-Cw_z Z VSS {3f*zmir_load}
+Cw_in IN VSS 6.3f
+Cw_out OUT VSS 17.7f
+Cw_np NP VSS 8.4f
+Cw_z Z VSS {2.7f*zmir_load}
 Cw_mir MIR VSS {3.3f*zmir_load}
-Cw_ga GA VSS 3.4f
-Cw_rstb RSTB VSS 4.2f
-Cw_presetb PRESETB VSS 11.7f
+Cw_ga GA VSS 2.7f
+Cw_rstb RSTB VSS 4.3f
+Cw_presetb PRESETB VSS 12.4f
 Cw_plate PLATE VSS 2.6f
 .ends pixel_loads
