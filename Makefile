@@ -37,11 +37,39 @@ include model/Makefile.inc
 # RUNS
 CHANNEL_RUN := $(BUILD)/signoff/issapix.sim.channel/spec/channel/tt
 
+CHANNEL_VALUES := $(foreach column,0 1 2 3,electrons$(column) hold_hit$(column) ped_pad$(column) hit_pad$(column))
+CHANNEL_VALUES += power_uw min_signal_mv gain_mv_per_fc settle_error_mv
+
+# The table is read from what the run wrote, and a value or label that the run did not write stops it.
+define CHANNEL_TABLE
+FILENAME ~ /run\.sp$$/ && FNR == 1 && /^\* run at / { run = substr($$0, 10) }
+FILENAME ~ /cells\.spice$$/ && $$0 == "* pixel_core, extracted by Magic" { extracted = 1 }
+FILENAME ~ /\.log$$/ && $$2 == "=" && $$3 ~ /^[-+.0-9eE]+$$/ { value[$$1] = $$3 }
+END {
+  if (run == "") { print "run.sp has no title line naming its corner"; exit 1 }
+  if (!extracted) { print "cells.spice holds no extracted pixel core"; exit 1 }
+  count = split(names, wanted, " ")
+  for (i = 1; i <= count; i++)
+    if (!(wanted[i] in value)) { print "not printed by the channel run: " wanted[i]; failed = 1 }
+  if (failed) exit 1
+  printf "Channel at %s, pixel core as extracted by Magic (%s)\n", run, folder
+  printf "%-7s %10s %13s %13s %13s %11s\n", "column", "charge", "held, hit", "pad, no hit", "pad, hit", "pad signal"
+  for (column = 0; column < 4; column++)
+    printf "%-7d %7d e- %11.4f V %11.4f V %11.4f V %8.2f mV\n", column, value["electrons" column],
+      value["hold_hit" column], value["ped_pad" column], value["hit_pad" column],
+      (value["hit_pad" column] - value["ped_pad" column]) * 1e3
+  printf "smallest pad signal or step between columns  %8.2f mV\n", value["min_signal_mv"]
+  printf "lowest gain over the columns                 %8.1f mV/fC\n", value["gain_mv_per_fc"]
+  printf "pad error 250 ns into a column's slot        %8.3f mV\n", value["settle_error_mv"]
+  printf "supply power over the hit frame              %8.1f uW\n", value["power_uw"]
+}
+endef
+export CHANNEL_TABLE
+
 channel: all
-	signoff sim signoff/issapix.toml channel --corner tt
-	@echo "Held and pad levels at tt (schematic):"
-	@grep -E '^(hold_hit|ped_pad|hit_pad)[0-9]' $(CHANNEL_RUN)/run.log
-	@cat $(CHANNEL_RUN)/post.log
+	signoff sim signoff/issapix.toml channel --corner tt -j 2
+	@cd $(CHANNEL_RUN) && awk -v names="$(CHANNEL_VALUES)" -v folder="$(CHANNEL_RUN)" "$$CHANNEL_TABLE" \
+	  run.sp cells.spice run.log post.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -494,15 +494,64 @@ def test_generator_block_follows_the_pixel_instance():
     assert measure.generator_block("onoise.m.xreset_pixel.x2.mnfet", "xacq_pixel", owners) is None
 
 
-def test_recovery_post_takes_the_final_level_before_the_edge(tmp_path):
-    # OUT settles as 40 ns exponential from a 50 mV step, then kicks 10 mV 2 ns before RST crosses its threshold
+# RECOVERY
+
+def _write_recovery(folder, large=(0.97, 0.97, 0.97, 0.97), large_next0=0.97, drop=None, replace=None):
+    # OUT settles as a 40 ns exponential from a 50 mV step, then kicks 10 mV 2 ns before RST crosses its threshold
     time = np.linspace(0, 1.2e-6, 12001)
     level = 0.97 + 0.05 * np.exp(-time / 40e-9)
     level[time > 0.998e-6] += 0.01
     rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, level))
-    (tmp_path / "reset_out.txt").write_text(" time out0\n" + rows + "\n")
-    lines = [f"ped_{kind}{column} = 0.97" for kind in ("before", "after", "overload") for column in range(4)]
-    lines += ["t_rst_rise = 0", "t_rst_fall = 1e-6"]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "reset_out.txt").write_text(" time out0\n" + rows + "\n")
+    values = {f"ped_{kind}{column}": 0.97 for kind in ("before", "after", "overload") for column in range(4)}
+    values.update({f"ped_large{column}": value for column, value in enumerate(large)})
+    values.update({"ped_large_next0": large_next0, "t_rst_rise": 0, "t_rst_fall": 1e-6})
+    lines = [f"{name} = {value}" for name, value in values.items() if name != drop]
+    text = "\n".join(lines) + "\n"
+    if replace:
+        text = text.replace(*replace)
+    (folder / "run.log").write_text(text)
+
+
+def test_recovery_post_takes_the_final_level_before_the_edge(tmp_path):
+    _write_recovery(tmp_path)
     # 40 ns * ln(50) = 156.5 ns
     assert post.recovery(tmp_path)["reset_settle_ns"] == pytest.approx(156.5, rel=2e-3)
+
+
+def test_recovery_post_of_the_large_hit(tmp_path):
+    # pixel 0 is 650 mV low in the next frame and 0.3 mV high in the one after, pixel 2 is 1.5 mV low
+    _write_recovery(tmp_path, large=(0.32, 0.9702, 0.9685, 0.9696), large_next0=0.9703)
+    figures = post.recovery(tmp_path)
+    assert figures["neighbour_shift_mv"] == pytest.approx(1.5)
+    assert figures["hit_pixel_shift_mv"] == pytest.approx(650.0)
+    assert figures["hit_pixel_shift2_mv"] == pytest.approx(0.3)
+    assert figures["pedestal_shift_mv"] == pytest.approx(0.0)
+    assert figures["overload_shift_mv"] == pytest.approx(0.0)
+
+
+def test_recovery_post_takes_the_worst_neighbour_in_either_order(tmp_path):
+    for large, worst in (((0.97, 0.9712, 0.9692, 0.97), 1.2), ((0.97, 0.9688, 0.9709, 0.97), 1.2),
+                         ((0.97, 0.97, 0.9705, 0.9691), 0.9), ((0.97, 0.9709, 0.97, 0.9695), 0.9)):
+        _write_recovery(tmp_path, large=large)
+        assert post.recovery(tmp_path)["neighbour_shift_mv"] == pytest.approx(worst)
+
+
+def test_recovery_post_keeps_the_hit_pixel_out_of_the_neighbours(tmp_path):
+    _write_recovery(tmp_path, large=(0.9704, 0.9701, 0.97, 0.97))
+    figures = post.recovery(tmp_path)
+    assert figures["neighbour_shift_mv"] == pytest.approx(0.1)
+    assert figures["hit_pixel_shift_mv"] == pytest.approx(0.4)
+
+
+def test_recovery_post_needs_every_pedestal(tmp_path):
+    for name in ("ped_large3", "ped_large_next0"):
+        _write_recovery(tmp_path, drop=name)
+        with pytest.raises(MeasureError, match=f"not printed: {name}"):
+            post.recovery(tmp_path)
+
+
+def test_recovery_post_refuses_a_garbled_pedestal(tmp_path):
+    _write_recovery(tmp_path, replace=("ped_large2 = 0.97", "ped_large2 = 0.97x"))
+    with pytest.raises(MeasureError, match="ped_large2 is not a number"):
+        post.recovery(tmp_path)
