@@ -10,9 +10,15 @@ xbias vbn vcasn vcasp vbrst vref vpre vz vg vbsf vdd 0 bias
 Vload load 0 0.3
 xload load vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 Vtail tail 0 0.5
-xtail tail vbrst 0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+xtail1 tail vbrst tail_mid 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+xtail2 tail vbrst tail_mid 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+xtail3 tail_mid vbrst 0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+xtail4 tail_mid vbrst 0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
 
 xbias_wires vbn vcasn vcasp vbrst vref vz vg 0 bias_wires
+
+* Trapezoidal steps leave a drifting error in the current of the stacked tail probe.
+.option method=gear
 
 .save v(vbn) v(vcasn) v(vcasp) v(vbrst) v(vref) v(vpre) v(vz) v(vg) v(vbsf) i(vload) i(vtail)
 

@@ -194,21 +194,61 @@ C {lab_pin.sym} 3820 20 2 0 {name=l206 lab=VSS}
 T {VBRST} 4500 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 -400 0 0 {name=M30[5:0] L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4620 -430 2 0 {name=l207 lab=VDD,STACK1,STACK2,STACK3,STACK4,STACK5}
-C {lab_pin.sym} 4580 -400 0 0 {name=l208 lab=PG}
+C {lab_pin.sym} 4580 -400 0 0 {name=l208 lab=PG_RST}
 C {lab_pin.sym} 4620 -370 2 0 {name=l209 lab=STACK1,STACK2,STACK3,STACK4,STACK5,VBRST}
 C {lab_pin.sym} 4620 -400 2 0 {name=l210 lab=VDD}
 T {six units in series, 83 nA} 4670 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 -400 0 0 {name=M36[7:0] L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -400 0 0 {name=M36[15:0] L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 -430 2 0 {name=l231 lab=VBRST}
 C {lab_pin.sym} 5180 -400 0 0 {name=l232 lab=VBRST}
-C {lab_pin.sym} 5220 -370 2 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 5220 -370 2 0 {name=l233 lab=MID1,MID1,MID2,MID2,MID3,MID3,MID4,MID4,MID5,MID5,MID6,MID6,MID7,MID7,MID8,MID8}
 C {lab_pin.sym} 5220 -400 2 0 {name=l234 lab=VSS}
-T {eight tail units, 10 nA each} 5270 -410 0 0 0.2 0.2 {}
+T {eight copies of the pixel tail, 10 nA each} 5270 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 -400 0 0 {name=M92[15:0] L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5520 -430 2 0 {name=l469 lab=MID1,MID1,MID2,MID2,MID3,MID3,MID4,MID4,MID5,MID5,MID6,MID6,MID7,MID7,MID8,MID8}
+C {lab_pin.sym} 5480 -400 0 0 {name=l470 lab=VBRST}
+C {lab_pin.sym} 5520 -370 2 0 {name=l471 lab=VSS}
+C {lab_pin.sym} 5520 -400 2 0 {name=l472 lab=VSS}
+T {two in parallel over two in parallel} 5570 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5220 -250 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5220 -280 2 0 {name=l263 lab=VBRST}
 C {lab_pin.sym} 5220 -220 2 0 {name=l264 lab=VSS}
+T {SOFT RESET REFERENCE} 5900 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 -400 0 0 {name=M108 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6020 -430 2 0 {name=l473 lab=VDD}
+C {lab_pin.sym} 5980 -400 0 0 {name=l474 lab=PG}
+C {lab_pin.sym} 6020 -370 2 0 {name=l475 lab=CTAT_GATE}
+C {lab_pin.sym} 6020 -400 2 0 {name=l476 lab=VDD}
+T {0.5 uA} 6070 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 -250 0 0 {name=M109 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 -280 2 0 {name=l477 lab=CTAT_GATE}
+C {lab_pin.sym} 5980 -250 0 0 {name=l478 lab=CTAT}
+C {lab_pin.sym} 6020 -220 2 0 {name=l479 lab=VSS}
+C {lab_pin.sym} 6020 -250 2 0 {name=l480 lab=VSS}
+T {its VGS across the ladder} 6070 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6300 -250 0 0 {name=M110 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6320 -280 2 0 {name=l481 lab=PG_RST}
+C {lab_pin.sym} 6280 -250 0 0 {name=l482 lab=CTAT_GATE}
+C {lab_pin.sym} 6320 -220 2 0 {name=l483 lab=CTAT}
+C {lab_pin.sym} 6320 -250 2 0 {name=l484 lab=VSS}
+T {lvt follower keeps M108 out of triode at ss} 6370 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6300 -400 0 0 {name=M111[1:0] L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6320 -430 2 0 {name=l485 lab=VDD}
+C {lab_pin.sym} 6280 -400 0 0 {name=l486 lab=PG_RST}
+C {lab_pin.sym} 6320 -370 2 0 {name=l487 lab=PG_RST}
+C {lab_pin.sym} 6320 -400 2 0 {name=l488 lab=VDD}
+T {diode, 2 units} 6370 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6620 -130 0 0 {name=R23[7:0] W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6620 -160 2 0 {name=l489 lab=CTAT,LADDER1,LADDER2,LADDER3,LADDER4,LADDER5,LADDER6,LADDER7}
+C {lab_pin.sym} 6620 -100 2 0 {name=l490 lab=LADDER1,LADDER2,LADDER3,LADDER4,LADDER5,LADDER6,LADDER7,VSS}
+C {lab_pin.sym} 6600 -130 0 0 {name=l491 lab=VSS}
+T {eight units in series, about 1 uA} 6670 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6020 -10 0 0 {name=C10 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6020 -40 2 0 {name=l492 lab=CTAT_GATE}
+C {lab_pin.sym} 6020 20 2 0 {name=l493 lab=VSS}
+T {the loop rings at ff without it} 6070 -20 0 0 0.2 0.2 {}
 T {VZ REPLICA} 4500 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 400 0 0 {name=M44[15:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 400 0 0 {name=M44[15:0] L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 370 2 0 {name=l265 lab=VDD}
 C {lab_pin.sym} 4580 400 0 0 {name=l266 lab=VREF}
 C {lab_pin.sym} 4620 430 2 0 {name=l267 lab=VZ}
@@ -225,19 +265,19 @@ C {lab_pin.sym} 4900 520 2 0 {name=l361 lab=VZ}
 C {lab_pin.sym} 4900 580 2 0 {name=l362 lab=VSS}
 T {holds VZ through the preset} 4950 540 0 0 0.2 0.2 {}
 T {VG REPLICA} 4500 750 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 850 0 0 {name=M68[15:0] L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 850 0 0 {name=M68[31:0] L=2 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 820 2 0 {name=l363 lab=VDD}
 C {lab_pin.sym} 4580 850 0 0 {name=l364 lab=VG}
 C {lab_pin.sym} 4620 880 2 0 {name=l365 lab=VG}
 C {lab_pin.sym} 4620 850 2 0 {name=l366 lab=VDD}
-T {16 M7 units at 5 nA each} 4670 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 1000 0 0 {name=M84[7:0] L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {32 M7 units at 5 nA each} 4670 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 1000 0 0 {name=M84[15:0] L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 970 2 0 {name=l427 lab=VG}
 C {lab_pin.sym} 4580 1000 0 0 {name=l428 lab=VBRST}
 C {lab_pin.sym} 4620 1030 2 0 {name=l429 lab=VSS}
 C {lab_pin.sym} 4620 1000 2 0 {name=l430 lab=VSS}
-T {80 nA} 4670 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 1000 0 0 {name=C9 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {160 nA} 4670 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 1000 0 0 {name=C9[1:0] model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4900 970 2 0 {name=l459 lab=VG}
 C {lab_pin.sym} 4900 1030 2 0 {name=l460 lab=VDD}
 T {holds VG through the preset} 4950 990 0 0 0.2 0.2 {}
