@@ -46,6 +46,11 @@ dc vout_sweep 0 1 0.025
 let out_level = v(out_o)
 let out_current = -i(vout_o)
 wrdata out_sweep.txt out_level out_current
+* Against the 1 F copies the solver loses the held levels to rounding (OUT of the driven pixels reads 0.875
+* instead of 0.876 V), and at ss the transient then crawls. The step pixel needs no held levels, so the copies
+* are shrunk to 1 pF for it.
+alter cin_copy = 1p
+alter cout_copy = 1p
 tran 1n 2.2u
 meas tran out_before find v(out_s) at=0.99u
 meas tran out_after find v(out_s) at=1.05u

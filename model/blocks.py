@@ -72,6 +72,23 @@ def _pick(devices, test, role):
     return chosen
 
 
+def tail_top(devices):
+    """Units of the VBRST stack at its top node, the one node that another device's channel meets.
+
+    The stack's units can sit in series and in parallel, so only the units at the top carry the tail current between
+    them.
+    """
+    stack = [device for device in devices if "nfet" in device[1] and device[3] == "vbrst" and device[2] != device[4]]
+    if not stack:
+        raise ModelError("no device of the pixel is the tail")
+    nodes = {node for device in stack for node in (device[2], device[4])}
+    others = {node for device in devices if device not in stack for node in (device[2], device[4])}
+    tops = sorted(node for node in nodes - {"vss"} if node in others)
+    if "vss" not in nodes or len(tops) != 1:
+        raise ModelError(f"the tail does not run from VSS to one top node (it meets {', '.join(tops) or 'nothing'})")
+    return [device for device in stack if tops[0] in (device[2], device[4])]
+
+
 def pixel_roles(devices):
     """Fingers of each device that the model reads, found by what they connect to."""
     def active(path, model, d, g, s, b):
@@ -91,16 +108,16 @@ def pixel_roles(devices):
         "pair_b": _pick(live, lambda p, m, d, g, s, b: nfet(m) and g == "vref" and "in" in (d, s), "pair's IN side"),
         "mirror_out": _pick(live, lambda p, m, d, g, s, b: pfet(m) and {d, s} == {"in", "vdd"} and g != "in",
                             "mirror output"),
-        "tail": _pick(live, lambda p, m, d, g, s, b: nfet(m) and g == "vbrst", "tail"),
     }
+    roles["tail"] = tail_top(live)
     mirror_gates = {device[3] for device in roles["mirror_out"]}
-    tails = {node for device in roles["pair_b"] for node in device[2:5:2] if node != "in"}
-    if len(mirror_gates) != 1 or len(tails) != 1:
+    commons = {node for device in roles["pair_b"] for node in device[2:5:2] if node != "in"}
+    if len(mirror_gates) != 1 or len(commons) != 1:
         raise ModelError("the mirror output or the pair's common source is not one net")
-    mirror, tail = mirror_gates.pop(), tails.pop()
+    mirror, common = mirror_gates.pop(), commons.pop()
     roles["mirror_in"] = _pick(live, lambda p, m, d, g, s, b: pfet(m) and g == mirror and {d, s} == {mirror, "vdd"},
                                "mirror diode")
-    roles["pair_a"] = _pick(live, lambda p, m, d, g, s, b: nfet(m) and {d, s} == {mirror, tail} and g not in (d, s),
+    roles["pair_a"] = _pick(live, lambda p, m, d, g, s, b: nfet(m) and {d, s} == {mirror, common} and g not in (d, s),
                             "pair's mirror side")
     return roles
 
@@ -112,20 +129,21 @@ def ngspice_path(pixel, device):
 
 # DECKS
 
-QUERIED = {
-    RESET_PIXEL: ["pair_a", "pair_b", "mirror_in", "mirror_out", "tail"],
-    ACQUISITION_PIXEL: ["input", "load"],
-}
 DEVICE_PARAMETERS = ["id", "gm", "gds"]
+QUERIED = {
+    RESET_PIXEL: {"pair_a": DEVICE_PARAMETERS, "pair_b": DEVICE_PARAMETERS, "mirror_in": DEVICE_PARAMETERS,
+                  "mirror_out": DEVICE_PARAMETERS, "tail": ["id"]},  # the top units' gm is not the stack's
+    ACQUISITION_PIXEL: {"input": DEVICE_PARAMETERS, "load": DEVICE_PARAMETERS},
+}
 
 
 def device_queries(roles):
     """A .control block that prints each finger's drain current, gm and gds as op_PIXEL_ROLE_FINGER_PARAM."""
     lines = [".control"]
     for pixel, names in QUERIED.items():
-        for role in names:
+        for role, parameters in names.items():
             for finger, device in enumerate(roles[role]):
-                for parameter in DEVICE_PARAMETERS:
+                for parameter in parameters:
                     label = f"op_{pixel}_{role}_{finger}_{parameter}"
                     lines.append(f"let {label} = {ngspice_path(pixel, device)}[{parameter}]")
                     lines.append(f'echo "{label} = $&{label}"')
@@ -198,13 +216,13 @@ LEVELS = ["v_in_reset", "v_out_reset", "v_vref", "v_vpre", "power_bias", "power_
 
 def read_devices(log, roles):
     names = [f"op_{pixel}_{role}_{finger}_{parameter}"
-             for pixel, role_names in QUERIED.items() for role in role_names
-             for finger in range(len(roles[role])) for parameter in DEVICE_PARAMETERS]
+             for pixel, role_names in QUERIED.items() for role, parameters in role_names.items()
+             for finger in range(len(roles[role])) for parameter in parameters]
     values = measure.read_values(log, names)
     totals = {}
     for pixel, role_names in QUERIED.items():
-        for role in role_names:
-            for parameter in DEVICE_PARAMETERS:
+        for role, parameters in role_names.items():
+            for parameter in parameters:
                 # a finger drawn with drain and source swapped reports its current with the other sign
                 totals[f"{role}_{parameter}"] = sum(abs(values[f"op_{pixel}_{role}_{finger}_{parameter}"])
                                                     for finger in range(len(roles[role])))

@@ -20,6 +20,7 @@ from measure import MeasureError  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 SCHEMATIC = CASES / "pixel_schematic.spice"
 EXTRACTED = CASES / "pixel_extracted.spice"
+TAIL_STACK = CASES / "pixel_tail_stack.spice"
 Q = 1.602176634e-19
 K = 1.380649e-23
 NAN = float("nan")
@@ -457,7 +458,8 @@ def test_schematic_ngspice_paths():
     queries = blocks.device_queries(roles).splitlines()
     assert "let op_xreset_pair_a_0_id = @m.xreset.xreset.xma.msky130_fd_pr__nfet_01v8[id]" in queries
     assert "let op_xdrive_in_input_0_gm = @m.xdrive_in.xpreamp.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]" in queries
-    assert 'echo "op_xreset_tail_0_gds = $&op_xreset_tail_0_gds"' in queries
+    assert 'echo "op_xreset_tail_0_id = $&op_xreset_tail_0_id"' in queries
+    assert not any(line.startswith("let op_xreset_tail_0_gm") for line in queries)
 
 
 def test_extracted_pixel_roles_count_every_finger_and_skip_dummies():
@@ -515,6 +517,107 @@ def test_pixel_without_a_role_fails(tmp_path, removed, role):
         blocks.pixel_roles(blocks.flat_devices(netlist, "pixel_core"))
 
 
+# TAIL STACK
+
+def tail_stack(tmp_path, text=None):
+    netlist = tmp_path / "pixel.spice"
+    netlist.write_text(TAIL_STACK.read_text() if text is None else text)
+    return blocks.pixel_roles(blocks.flat_devices(netlist, "pixel_core"))
+
+
+def test_tail_stack_roles():
+    # bottom units, a swapped unit and a dummy come first in the netlist
+    roles = blocks.pixel_roles(blocks.flat_devices(TAIL_STACK, "pixel_core"))
+    assert paths(roles) == {
+        "input": ["xpreamp.xm1"],
+        "load": ["xpreamp.xm4"],
+        "pair_a": ["xreset.xma"],
+        "pair_b": ["xreset.xmb"],
+        "mirror_in": ["xreset.xm7"],
+        "mirror_out": ["xreset.xm8"],
+        "tail": ["xreset.xmt1", "xreset.xmt2"],
+    }
+
+
+def test_tail_stack_roles_in_either_order(tmp_path):
+    lines = TAIL_STACK.read_text().splitlines()
+    units = [line for line in lines if line.startswith("XMT")]
+    others = [line for line in lines if not line.startswith("XMT")]
+    at = others.index(".subckt soft_reset IN OUT VREF VBRST VZ VG RST PRESET VDD VSS") + 1
+    reordered = others[:at] + units[::-1] + others[at:]
+    assert paths(tail_stack(tmp_path, "\n".join(reordered) + "\n"))["tail"] == ["xreset.xmt2", "xreset.xmt1"]
+
+
+@pytest.mark.parametrize("units, top", [
+    # four in parallel
+    (["XMT1 T VBRST VSS VSS", "XMT2 VSS VBRST T VSS", "XMT3 T VBRST VSS VSS", "XMT4 T VBRST VSS VSS"],
+     ["xreset.xmt1", "xreset.xmt2", "xreset.xmt3", "xreset.xmt4"]),
+    # four in series
+    (["XMT1 T VBRST N1 VSS", "XMT2 N2 VBRST N1 VSS", "XMT3 N2 VBRST N3 VSS", "XMT4 N3 VBRST VSS VSS"],
+     ["xreset.xmt1"]),
+])
+def test_tail_units_in_parallel_and_in_series(tmp_path, units, top):
+    text = TAIL_STACK.read_text()
+    for line in text.splitlines():
+        if line.startswith("XMT") and not line.startswith("XMTD"):
+            number = line[3]
+            replacement = next(unit for unit in units if unit.startswith(f"XMT{number} "))
+            text = text.replace(line, replacement + " sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 mult=1 m=1")
+    assert sorted(paths(tail_stack(tmp_path, text))["tail"]) == top
+
+
+def tail_stack_log(folder, roles, values):
+    lines = []
+    for line in blocks.device_queries(roles).splitlines():
+        if line.startswith("let "):
+            label = line.split()[1]
+            if label in values or not label.startswith("op_xreset_tail"):
+                lines.append(f"{label} = {values.get(label, 1e-9):.6e}")
+    log = folder / "blocks.log"
+    log.write_text("\n".join(lines) + "\n")
+    return log
+
+
+def test_tail_current_is_the_current_into_the_top_node(tmp_path):
+    # each unit carries half of a 10 nA tail, and XMT2 is drawn swapped
+    roles = blocks.pixel_roles(blocks.flat_devices(TAIL_STACK, "pixel_core"))
+    log = tail_stack_log(tmp_path, roles, {"op_xreset_tail_0_id": 5e-9, "op_xreset_tail_1_id": -5e-9})
+    totals = blocks.read_devices(log, roles)
+    assert totals["tail_id"] == near(10e-9)
+    assert "tail_gm" not in totals
+
+
+def test_tail_current_needs_every_top_unit(tmp_path):
+    roles = blocks.pixel_roles(blocks.flat_devices(TAIL_STACK, "pixel_core"))
+    log = tail_stack_log(tmp_path, roles, {"op_xreset_tail_0_id": 5e-9})
+    with pytest.raises(MeasureError, match="not printed: op_xreset_tail_1_id"):
+        blocks.read_devices(log, roles)
+
+
+@pytest.mark.parametrize("changes, message", [
+    # TMID also meets the steering switch, so the stack has two top nodes
+    ([("XMS2 VDD RSTB T VSS", "XMS2 VDD RSTB TMID VSS")], "one top node"),
+    # the bottom units end on a net of their own, not VSS
+    ([("XMT3 TMID VBRST VSS VSS", "XMT3 TMID VBRST NB VSS"), ("XMT4 VSS VBRST TMID VSS", "XMT4 NB VBRST TMID VSS")],
+     "one top node"),
+    # nothing steers the top node
+    ([("XMS1 Z RST T VSS", "XMS1 Z RST Z VSS"), ("XMS2 VDD RSTB T VSS", "XMS2 VDD RSTB VDD VSS")], "meets nothing"),
+])
+def test_broken_tail_stack_fails(tmp_path, changes, message):
+    text = TAIL_STACK.read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    with pytest.raises(ModelError, match=message):
+        tail_stack(tmp_path, text)
+
+
+def test_pixel_without_tail_units_fails(tmp_path):
+    lines = [line for line in TAIL_STACK.read_text().splitlines() if not line.startswith("XMT")]
+    with pytest.raises(ModelError, match="is the tail"):
+        tail_stack(tmp_path, "\n".join(lines) + "\n")
+
+
 # DEVICE READINGS
 
 @pytest.fixture
@@ -535,7 +638,7 @@ def test_device_totals_add_finger_magnitudes(extracted_roles):
 
 @pytest.mark.parametrize("line, replacement, message", [
     ("op_xreset_pair_b_1_id = -2.36E-09", "", "not printed: op_xreset_pair_b_1_id"),
-    ("op_xreset_tail_0_gm = 2.17E-07", "op_xreset_tail_0_gm = undefined", "not a number"),
+    ("op_xreset_tail_0_id = 9.74E-09", "op_xreset_tail_0_id = undefined", "not a number"),
 ])
 def test_device_log_faults(tmp_path, extracted_roles, line, replacement, message):
     log = tmp_path / "blocks.log"
