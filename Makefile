@@ -31,6 +31,7 @@ $(BUILD)/netlist/pixel_core.spice: $(PIXEL_CELLS:%=$(BUILD)/netlist/%.spice) spi
 
 include rtl/Makefile.inc
 include crossings/Makefile.inc
+include mismatch/Makefile.inc
 include layout/Makefile.inc
 include model/Makefile.inc
 

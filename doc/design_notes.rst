@@ -55,6 +55,81 @@ Soft reset
   10 nA slew and the linear tail, so 3000 e- settles to 1 mV in 280 to 382 ns over the corners (recovery bench). This is well inside the 1 us
   reset.
 
+Soft reset over mismatch
+------------------------
+
+The drawn release met its rows at the nominal corners, but mismatch and the layout took most of the soft
+reset's room (design review R17 to R19). The devices are now sized for matching, the tail has its own
+reference, and the cluster was redrawn.
+
+- M8 (0.42/0.5) returned 5.8 to 20.8 nA for 10 nA into M7, and the 0.5/4 tail spread by 15.5 %. The mirror is
+  now 0.84/2 and the tail 2 x 2 units of 0.5/4 (two in parallel over two in parallel, the W/L and current of one
+  unit). The clearing current, tail x M8/M7, spreads by 15.2 % at ss (6.99 to 13.05 nA) and 11.9 % at ff over
+  30 samples (``make mismatch``, clearing bench, schematic), against about 38 % at ss before. The larger mirror costs about 0.7 degrees of margin with
+  3 fF on MIR and 2.4 degrees with 1 fF, because its gates then dominate MIR.
+- The margin of the soft-reset loop is set by the ratio of the node capacitances on Z and MIR to Cf, not by the
+  tail current, because the loop's crossover and the poles of Z and the mirror gate all scale with the current.
+  Bringing the tail from 13.5 to 10 nA at ff gained only 1.5 to 2 degrees. Removing the wiring of Z and MIR
+  (stability bench, ``zmir_load`` near 0) gained 7.7 degrees at ff.
+- The pair is 0.42/0.5, because its junctions sit on Z and MIR: 0.42/0.5 gave 2.6 degrees more than 1/0.5 at ff.
+  At 0.42/0.3 it gave one more degree, but OUT's reset offset then spread by about 45 mV and two of 30 samples
+  were more than 0.1 V from VREF, so L stays 0.5.
+- We did not lower the pair's transconductance by degeneration (design review R26): at 5 nA a useful source
+  resistor is about 2 Mohm, over 6,000 squares of res_high_po.
+- With the redrawn core (extracted wire loads: Z 2.7, MIR 3.3, MA's gate 2.7 fF) and the new reference, the
+  soft-reset margin is 50.85, 53.16 and 54.74 degrees at ff, tt and ss, and 47.21, 49.25, 54.46 and 51.86 at
+  ss_rc_low, tt_rc_low, ff_hot_low and ss_cold_high (stability bench, schematic pixel with the extracted loads,
+  ``signoff sim ... stability --samples 0``). The plan's nominal target of 52 degrees is therefore missed at ff
+  by 1.2 degrees and at the cap-low crossings by 2.8 and 4.8 degrees. The rows hold: over 30 samples at ff the
+  margin is at least 47.74 degrees (stability_reset_spread, run with the old reference; sigma 0.86 against 3.5
+  before).
+- The mirror's larger gate makes the reset slower where the preset level VG does not match a pixel's own M7.
+  On the extracted core a 3000 e- hit settles to 1 mV in 566, 466 and 546 ns at tt, ss and ff (recovery bench),
+  against 428, 565 and 534 ns before, so the plan's 450 ns at ss is just missed. In the first five mismatch
+  samples at ss the settling spread from 447 to 810 ns, and the sample at 810 ns left 9.96 mV after the
+  30,000 e- hit. The overload row with 30 samples at ss (overload_recovery_spread) is therefore not met yet and
+  stands in ``signoff/pending``. This is the first recorded attempt at it. A faster preset (VG replicas matched
+  to the pixel's mirror, or a shorter dead time after PRESET) or a smaller mirror with a better-matched tail are
+  the next ones.
+- VG's low track sits between the VSS rail and the static VZ and VBRST tracks, and its jog column at the far end
+  of the slot from PRESET and RST. The extraction now couples VG to PRESET by 0.58 fF and to RST by 0.48 fF,
+  against 1.59 fF to PRESET before. Four presets bump VG by 10.98, 11.35 and 10.19 mV at tt, ss and ff on the
+  extracted core (29.0 mV at ss before), just over the plan's 10 mV. Its coupling of 1.0 fF to OUT remains.
+- On the extracted core the ENC at tt is 74.7 e-, of which the frozen reset term is 69.7 e- and the series term
+  25.5 e- (noise bench, against 70.1 and 64.9 e- before). The smaller pair and the larger mirror raise the reset
+  term, and the row (80 e-) still holds.
+
+Recovery after a large hit
+--------------------------
+
+A 100,000 e- hit in pixel 0 must not move the other pixels' next pedestals by more than 1 mV (neighbour_recovery,
+a row of the project's own, design review R21). The hit pixel itself needs two frames, because the soft reset
+returns charge at 10 nA: in the next frame it is 565, 675 and 541 mV off at tt, ss and ff, and one frame later
+1.0 and 0.70 mV at tt and ff (recovery bench, extracted core). Its neighbours move by 1.88, 0.17 and 3.59 mV at
+tt, ss and ff, so the row is not met. This is the first recorded attempt, the present circuit with the new
+reference and the redrawn core. In that run the overloaded hold is read in the next frame's reset, and at
+cycle 10 the parked mux precharges the bus from that level to VPRE, which shares the divider node with VREF.
+Which shared line carries the shift is not yet measured, so no fix has been tried.
+
+Layout of the resized soft reset
+--------------------------------
+
+- MA and MB at 0.42 um cannot form the old ABBA row of half-width fingers, so they share one diffusion with
+  contacts IN, Z and MIR and no dummies, so MIR carries MA's drain alone. M8 and M7 share one diffusion with
+  contacts IN, VDD and MIR, and both gate pads face the MIR bar. Their MIR contacts sit one over the other, so
+  one short column joins them.
+- The tail (four units of L = 4) did not fit the NMOS row. It lies below the rows between the small MIMs and
+  C_hold, with its gate pads facing each other across one VBRST plate, and T and VBRST come down on columns west
+  of C_hold.
+- The rows were placed by hand in order, so the wider mirror broke the alignment of the cluster PMOS over their
+  NMOS partners. Every row device now gets its x in a placement pass before anything is drawn. A cluster PMOS
+  that must sit over its partner grows the partner's gap, and the rows are placed again, so a size change is one
+  line in the device table. Row c (the cluster) and row p keep their own x, so the mirror sits under M1.
+- The wiring of Z and MIR stayed at 2.7 and 3.5 fF (3.0 and 3.3 before). Most of MIR's is to VDD (1.55 fF), where
+  its bar runs under the cluster's n-well and beside the mirror's VDD contact.
+- DRC (Magic and KLayout) and LVS pass, the capm check finds no edge under a capm, and the gain at ss on the
+  extracted core is 129.5 mV/fC (130.3 before).
+
 Bias
 ----
 
@@ -94,6 +169,28 @@ Bias
   benches at tt gave the same figures before and after (4.4841 us, 160.081 mV/fC). Note that a chain label that
   xschem cannot read as a bus (TAP1:5) is taken as one net name, and a label with fewer nets than the array is
   reused around it, both without an error, so each chain's nets are written out in full.
+
+- The beta multiplier's PTAT/R current gave the soft-reset tails 7.76, 10.34 and 14.19 nA at ss, tt and ff
+  (startup bench with a 2 x 2 tail probe). VBRST now has its own reference: the VGS of an nfet (W = 1, L = 4 at
+  0.5 uA) is held across eight res_high_po units by an lvt follower, and two lvt diode units mirror the resulting
+  1 uA into the six-unit stack. The tails are now 9.43, 10.02 and 10.73 nA at ss, tt and ff (startup bench,
+  schematic).
+- The VGS device runs in moderate inversion, so the current falls only slightly with temperature. A device in
+  weak inversion (W = 8, L = 1) cancelled the res corner at ss and ff to within 1.3 %, but doubled the error at
+  the crossings where temperature and the res corner go the other way (13.5 nA at ss_rc_low, 7.2 nA at
+  ff_rc_high). With the chosen device the crossings give 7.65 to 12.89 nA, and the res corner alone accounts
+  for about 14 % of that, which no resistor-based reference removes.
+- The follower is an lvt nfet so that the 0.5 uA source stays out of triode at ss. A 10 x 10 um MIM on its gate
+  is needed because the loop rings at ff without it.
+- The VBRST diode is eight copies of the pixel's 2 x 2 tail, because a single unit and the 2 x 2 tail differ by
+  4 to 8 % over the corners.
+- The VZ replica now repeats MB (0.42/0.5) and the VG replica M7 (0.84/2). The larger mirror takes about eight
+  times the gate charge at every preset, so VG's MIM is two 29 x 29 um plates and its replica 32 units on a
+  160 nA sink. On the schematic four presets bump VG by 8.98 mV at ss (25.9 before). With 16 units the bump was
+  9.13 mV, but VG then set the start-up time at 6.79 us at ss and left 0.43 mV of residue.
+- The stacked tail probe read a drifting, wrong current with trapezoidal integration, so the startup bench uses
+  gear. Every line is within 10 mV after 5.74, 4.28 and 3.72 us at ss, tt and ff, and after at most 6.78 us at
+  the crossings (ff_rc_high). The bias block takes about 3 uW more at tt.
 
 Pad buffer and column mux
 -------------------------
@@ -168,6 +265,13 @@ Benches and measurements
   the wire loads of ``spice/pixel_wired.spice`` under the name pixel_wired, so that signoff does not put the
   extraction in its place. Those loads are lumped from the extraction of the drawn core.
 
+- The recovery bench adds a 100,000 e- hit in pixel 0 in frame 6 and reads frames 7 and 8. The soft reset slews
+  at 10 nA and needs two frames to clear a hit that large from its own pixel. neighbour_shift_mv is the largest
+  shift of pixels 1 to 3 in frame 7, and hit_pixel_shift_mv and hit_pixel_shift2_mv are pixel 0's shifts in
+  frames 7 and 8, all against the no-hit frame 1. The run grew from 17.4 to 26.4 us, about 3 minutes at ss.
+- ``make channel`` prints the charge of each column and the figures with their units from the run's own logs,
+  and stops unless the run simulated the pixel core as extracted.
+
 Model
 -----
 
@@ -193,7 +297,12 @@ the analyses of ``benches/model_analyses.spice``. The deck holds the following.
   on OUT) and one at HOLD. Their port currents at 100 kHz give g_m1, g_out, C_in, C_out, Cf, C_hold and, at the
   read path with column 0 connected, C_read.
 - The pair, mirror, tail, input device and load are found in the netlist by what they connect to, summed over
-  fingers, and read at the operating point.
+  fingers, and read at the operating point. The tail is a stack of units in series and in parallel on VBRST, so
+  its current is the sum of the units that touch the stack's top node T (the only stack node that the steering
+  switches also meet), and only their drain current is read.
+- The held IN and OUT levels were first copied through 1 F. In the step transient ngspice lost those levels to
+  rounding, and at ss the run did not finish in 30 minutes. The copies are set to 1 pF before the transient,
+  which only the step pixel uses. This moved the tt steps by less than 15 uV.
 - The input-referred series noise S_v(f) is the ``.noise`` of the IN-driven pixel with its OUT current as output,
   from 1 kHz to 100 MHz.
 - DC sweeps give the follower's transfer and OUT's current from the reset level to 50 mV below VDD, which gives

@@ -168,3 +168,70 @@ Two more cases were found by reading the plan and the specification, without sim
      - The same as R14: the soft-reset path is also opened alone at MA's gate, and the lower margin is the
        figure.
      - stability bench at every corner.
+
+Review of the drawn release
+---------------------------
+
+The drawn release was run with mismatch and mode changes on the extracted core. The findings that needed work
+on the soft reset are below, with the case, the fix and what covers it now. Figures of the fixes are in the
+design notes (Soft reset over mismatch), each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - At ff, 6 of 30 mismatch samples of the stability bench had less than 45 degrees of soft-reset margin
+       (42.9 at worst). M8 (0.42/0.5) returned 5.8 to 20.8 nA for 10 nA, and the tail spread by 15.5 %.
+     - the soft-reset loop misses its row in about one pixel in five at ff
+     - The mirror is 0.84/2 and the tail 2 x 2 units of 0.5/4, so the loop gain spreads far less. The pair is
+       0.42/0.5, and the layout puts the pair and the mirror each on one diffusion without dummies on MIR.
+       The tail comes within 15 % of 10 nA at every corner, which lowers the crossover at ff.
+     - stability_reset_spread row (30 samples at ff, every one at least 45 degrees); ``make mismatch`` at the
+       cap-low crossings, recorded in the design notes.
+   * - R18
+     - At ss, one of 10 mismatch samples left 121 mV after a 30,000 e- hit.
+     - a large hit makes a false hit in the next frame in about one pixel in ten
+     - Tail at 10 nA at ss and a clearing current (tail x M8/M7) that spreads by about 15 %. The larger mirror
+       slows the reset where the preset level misses a pixel's own mirror, and one of the first five samples at
+       ss still left 9.96 mV.
+     - overload_recovery_spread row (30 samples at ss, every one at most 5 mV), pending.
+   * - R19
+     - The drawn core coupled VG to PRESET, OUT, VREF, PRESETB and RST. Four presets bumped VG by 29 mV at ss,
+       and a 3000 e- reset settled in 565 ns.
+     - the reset used more than half of its 1 us
+     - VG's low track lies between the VSS rail and the static VZ and VBRST tracks, and its jog column sits at
+       the far end of the slot from PRESET and RST. VG's line is sized for the larger mirror's gate charge.
+     - recovery bench (vg_bump_mv and reset_settle_ns on the extracted core at every corner).
+   * - R21
+     - A 100,000 e- hit in pixel 0 shifted pixels 1 to 3 by -5.1 mV in the next frame at ff.
+     - an overloaded pixel makes false hits in its neighbours
+     - Not fixed yet. The shift is 1.88, 0.17 and 3.59 mV at tt, ss and ff on the extracted core, and the row
+       stands in ``signoff/pending`` (design notes, Recovery after a large hit).
+     - neighbour_recovery row (at most 1 mV at every corner), pending.
+   * - R22
+     - A RST_N pulse in mid-frame moved the next pedestal by 0.42 mV at ff, and 1 nA of leakage moved the signal
+       by 1.7 % at ss.
+     - minor; both lie outside the specification's conditions
+     - None beyond the datasheet's leakage limit.
+     - none.
+   * - R26
+     - Lowering the pair's transconductance by k raises the frozen reset noise as about the square root of k and
+       slows the reset, so k of 1.75 or more breaks the ENC and overload rows.
+     - breaks the ENC row and the overload row
+     - The pair's transconductance was not lowered by degeneration (its resistors would be megohms at 5 nA). The
+       margin comes from the flat tail current, the pair's smaller junctions and the layout.
+     - noise bench (ENC and its frozen reset term), recovery and stability benches.
+   * - R27
+     - With the tail at 7.15 nA at ss, the worst of 30 samples could be only about 11 % low before 30,000 e- is
+       left uncleared.
+     - the 30-sample overload case is out of reach with the old reference
+     - A reference for the soft reset's lines that holds the tail within 15 % of 10 nA at every corner, and a
+       tail and mirror sized for matching.
+     - startup bench (tail current at every corner); overload_recovery_spread row; ``make mismatch`` (clearing
+       current over 30 samples at ss and ff), recorded in the design notes.

@@ -2,7 +2,9 @@
 
 Issapix is a SKY130 analog readout channel for a thin-film-on-ASIC tracking sensor. Four pixels each integrate
 the sensor's charge on a 5.4 fF MIM feedback capacitor of an unbuffered PMOS-input cascode preamplifier, are
-cleared by a constant-current soft reset of 10 nA, and track their output onto a 0.5 pF hold in acquisition. A
+cleared by a constant-current soft reset of 10 nA, and track their output onto a 0.5 pF hold in acquisition. The
+soft reset's tail has its own reference, which holds it within 8 % of 10 nA at tt, ss and ff, and its tail and
+return mirror are sized for matching. A
 4:1 transmission-gate mux then puts one hold at a time on an nfet_01v8_lvt source follower, which drives an
 ESD-protected pad and the tester's 10 pF through 1 kohm of res_high_po. A SystemVerilog sequencer makes every phase
 from the tester's 10 MHz clock and, in test mode, steps a minimum MIM injection capacitor in one pixel per frame.
