@@ -76,8 +76,12 @@ follower's bandwidth against the tester's 10 pF.
 Overload and leakage
 --------------------
 
-The soft reset returns charge at its tail current of 7.2 to 13.5 nA over the corners, so a hit larger than a few
-tens of thousands of electrons is not cleared within one 1 us reset phase. Leakage above the specification's
+The soft reset returns charge at its tail current, 9.4, 10.0 and 10.7 nA at ss, tt and ff (7.7 to 12.9 nA at
+the crossings of the ranges), so a hit larger than a few tens of thousands of electrons is not cleared within one
+1 us reset phase. A 100,000 e- hit takes two frames to clear from its own pixel: the next frame's pedestal is
+565, 675 and 541 mV off at tt, ss and ff, and the one after that within about 1 mV (recovery bench, extracted
+core). Over mismatch the clearing current spreads by 15 % (sigma over mean) at ss, so the hit that one pixel in
+a thousand clears within a frame is smaller than the nominal figures below. Leakage above the specification's
 10 pA drifts OUT upward during acquisition at a rate of I/Cf. The model gives both limits at each corner from its block
 parameters: the largest hit that the reset clears before the next sample (the slew current times the 0.9 us after
 PRESET, less the settling to the recovery limit), and the largest leakage at which the drift and a 3000 e-
@@ -119,6 +123,11 @@ What is not met
 - Injection at ss and ff. The row takes the injected charge from the extracted Cinj at typical, so at a cap
   corner it measures the minimum 1 x 1 um cap_mim_m3_1 against its typical value, which the kit moves by -25 %
   and +31 %. The design notes record the analysis and three attempts. The row stays in ``signoff/pending``.
-- The stretch ENC of 50 e-. The frozen reset noise alone is about 52 e- in the model and 65 e- in the noise
+- The 30,000 e- case over 30 mismatch samples at ss (a row of the project's own). One of the first five samples
+  settled in 810 ns after a 3000 e- hit and left 9.96 mV after 30,000 e-, against 5 mV. The row stands in
+  ``signoff/pending``.
+- Recovery of the other pixels after a 100,000 e- hit (a row of the project's own, at most 1 mV). They move by
+  1.88, 0.17 and 3.59 mV at tt, ss and ff on the extracted core. The row stands in ``signoff/pending``.
+- The stretch ENC of 50 e-. The frozen reset noise alone is about 52 e- in the model and 70 e- in the noise
   bench. It is set by the soft reset's pair and mirror against Cf, close to 2nkT·Cf, and cannot be lowered below
   50 e- with the specified Cf near 6 fF.

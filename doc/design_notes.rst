@@ -82,7 +82,9 @@ reference, and the cluster was redrawn.
   ``signoff sim ... stability --samples 0``). The plan's nominal target of 52 degrees is therefore missed at ff
   by 1.2 degrees and at the cap-low crossings by 2.8 and 4.8 degrees. The rows hold: over 30 samples at ff the
   margin is at least 47.74 degrees (stability_reset_spread, run with the old reference; sigma 0.86 against 3.5
-  before).
+  before). At the cap-low crossings, 30 samples each (``make mismatch``, outside CI), the margin is 47.38 to
+  52.45 degrees at tt_rc_low (sigma 1.12) and 45.07 to 51.01 degrees at ss_rc_low (sigma 1.31), so every sample
+  holds 45 degrees there, with almost no room at ss_rc_low.
 - The mirror's larger gate makes the reset slower where the preset level VG does not match a pixel's own M7.
   On the extracted core a 3000 e- hit settles to 1 mV in 566, 466 and 546 ns at tt, ss and ff (recovery bench),
   against 428, 565 and 534 ns before, so the plan's 450 ns at ss is just missed. In the first five mismatch
@@ -514,7 +516,12 @@ Crossings
 
 ``make crossings`` runs the shortest benches once at ten crossings of the ranges, from
 ``crossings/crossings.toml`` (kept out of ``signoff/``, so CI does not run it), with the pixel core extracted.
-Passives are typical unless the name says otherwise. The last run, on this revision, gave (``crossings/results.md``):
+Passives are typical unless the name says otherwise. The last whole run was made on the drawn release, before
+the soft reset was resized, and ``make crossings`` was not run again on the resized soft reset. Its table below
+and ``crossings/results.md`` therefore describe the drawn release. On the resized soft reset only the stability
+bench (ss_rc_low, tt_rc_low, ff_hot_low, ss_cold_high: 47.21, 49.25, 54.46 and 51.86 degrees) and the startup
+bench (all ten crossings, 3.75 to 6.78 us, tails of 7.65 to 12.89 nA) were run at the crossings. The drawn
+release's run gave (``crossings/results.md``):
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,8 @@
 # Units are um, origin at the lower left.
 # Bottom to top:
 #   y  0 .. 18   MIMs: C_hold (HOLD over VSS) on the right; Cf and Cinj on the left, above the
-#                injection switch, which has its own little NMOS row, channel and PMOS.
+#                injection switch, which has its own little NMOS row, channel and PMOS; the soft
+#                reset's tail between them.
 #   y 19 .. 25   VSS rail, the low control channel (m3) and a VSS tap strip under an m3 shield.
 #   y 26 .. 35   NMOS row. Over its left part the soft reset's middle channel, its PMOS row, a VDD
 #                tap strip under an m3 shield and its own high control channel; over its right part
@@ -14,8 +15,9 @@
 # columns from each NMOS terminal to the PMOS one over it.
 # IN has no track: an m4 spine at the left edge joins Cf, Cinj, M1's gate, MB's drain and M8's drain.
 
-# DEVICES: the only place for sizes. MT is one unit of the 2 x 2 tail. name model W L fingers drain gate source (nets as in the schematic;
-# the bulk is VSS for nfets and VDD for pfets). A size change is one line here.
+# DEVICES: the only place for sizes. name model W L fingers drain gate source (nets as in the schematic;
+# the bulk is VSS for nfets and VDD for pfets). A size change is one line here. MT is one unit of the
+# 2 x 2 tail.
 set devices {
     M1      pfet_01v8_lvt 10   0.5  4  NP      IN      VDD
     M2      pfet_01v8_lvt 4    2    2  OUT     VCASP   NP

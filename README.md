@@ -22,6 +22,27 @@ switch and injection capacitor) is drawn by a Magic script at a 40 um pitch, and
 
 ## Results
 
+The soft reset was resized after the run behind the table below (commit 8241020), and the whole table has not
+been regenerated since. The figures of the resized soft reset are these, each from `signoff sim` on this
+revision (commit ff1f536), the pixel core extracted unless called schematic:
+
+| figure | limit | tt / ss / ff | source |
+|---|---|---|---|
+| soft-reset margin, nominal | at least 45 degrees | 53.16 / 54.74 / 50.85 | stability bench, schematic pixel with the extracted wire loads |
+| soft-reset margin, worst of 30 samples at ff (stability_reset_spread) | at least 45 degrees | 47.74 at ff | the same, with the reference of the drawn release |
+| 30,000 e- shift, nominal | at most 5 mV | 1.07 / 0.53 / 1.85 | recovery bench |
+| 30,000 e- shift, 30 samples at ss (overload_recovery_spread) | at most 5 mV | 9.96 in 1 of the first 5 samples | recovery bench, run stopped after five samples; pending |
+| other pixels after 100,000 e- in pixel 0 (neighbour_recovery) | at most 1 mV | 1.88 / 0.17 / 3.59 | recovery bench; pending |
+| 3000 e- reset settling | | 565 / 466 / 546 ns | recovery bench |
+| VG bump over four presets | | 10.98 / 11.35 / 10.19 mV | recovery bench |
+| ENC at tt (frozen reset term) | at most 80 e- | 74.7 (69.7) | noise bench |
+| gain at ss | at least 120 mV/fC | 129.5 at ss | gain bench |
+| soft-reset tail | | 10.02 / 9.43 / 10.73 nA | startup bench, schematic |
+
+`signoff run signoff/issapix.toml --release` accepts the injection row, which is recorded as out of reach with
+three attempts, but not the two rows of the soft reset above that still stand in `signoff/pending`, so this
+revision is no release. The release run was not made on this revision.
+
 `doc/datasheet.rst` is the datasheet: pins, frame timing, every figure with its limit, corner, source and run,
 power by block, overload and leakage limits, and what is not met. The table below is its summary. The extraction
 column is from `signoff run signoff/issapix.toml` in `make test` at commit 8241020 (the datasheet's run, which the
