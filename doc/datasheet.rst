@@ -65,6 +65,10 @@ within 250 ns of a column switch (the settling stretch row).
 Results
 -------
 
+The table below was generated from the run of the drawn release, before the soft reset was resized, and has not
+been regenerated since. The figures of the resized soft reset are in the README and the design notes, each with
+its run.
+
 .. include:: datasheet_results.rst
 
 At tt the four pixels, the bias block and the pad buffer draw 134.4 uW at their DC operating point, against the
@@ -112,8 +116,7 @@ Layout
 The pixel core (preamplifier, soft reset, sample switch and injection capacitor) is drawn by
 ``layout/pixel_core.tcl`` at 39.85 x 40.28 um (1605.2 um²), for a 40 um pixel pitch. Each MIM has its own area
 with only m2 and above beneath it. It has zero DRC errors in Magic and in the kit's KLayout deck, and matches its
-schematic in netgen with 35 devices and 17 ports (``signoff run signoff/pixel_core.toml`` in the same ``make
-test`` as the results above). The column mux, pad buffer, bias block and sequencer are not drawn.
+schematic in netgen (``signoff run signoff/pixel_core.toml --only drc,lvs`` on the resized soft reset). The column mux, pad buffer, bias block and sequencer are not drawn.
 
 .. image:: pixel_core_layout.png
 
