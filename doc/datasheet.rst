@@ -83,7 +83,7 @@ Overload and leakage
 The soft reset returns charge at its tail current, 9.4, 10.0 and 10.7 nA at ss, tt and ff (7.7 to 12.9 nA at
 the crossings of the ranges), so a hit larger than a few tens of thousands of electrons is not cleared within one
 1 us reset phase. A 100,000 e- hit takes two frames to clear from its own pixel: the next frame's pedestal is
-565, 675 and 541 mV off at tt, ss and ff, and the one after that within about 1 mV (recovery bench, extracted
+565, 634 and 541 mV off at tt, ss and ff, and the one after that within about 1 mV (recovery bench, extracted
 core). Over mismatch the clearing current spreads by 15 % (sigma over mean) at ss, so the hit that one pixel in
 a thousand clears within a frame is smaller than the nominal figures below. Leakage above the specification's
 10 pA drifts OUT upward during acquisition at a rate of I/Cf. The model gives both limits at each corner from its block

@@ -106,8 +106,8 @@ Recovery after a large hit
 
 A 100,000 e- hit in pixel 0 must not move the other pixels' next pedestals by more than 1 mV (neighbour_recovery,
 a row of the project's own, design review R21). The hit pixel itself needs two frames, because the soft reset
-returns charge at 10 nA: in the next frame it is 565, 675 and 541 mV off at tt, ss and ff, and one frame later
-1.0 and 0.70 mV at tt and ff (recovery bench, extracted core). Its neighbours move by 1.88, 0.17 and 3.59 mV at
+returns charge at 10 nA: in the next frame it is 565, 634 and 541 mV off at tt, ss and ff, and one frame later
+1.00, 1.01 and 0.70 mV at tt, ss and ff (recovery bench, extracted core). Its neighbours move by 1.88, 0.17 and 3.59 mV at
 tt, ss and ff, so the row is not met. This is the first recorded attempt, the present circuit with the new
 reference and the redrawn core. In that run the overloaded hold is read in the next frame's reset, and at
 cycle 10 the parked mux precharges the bus from that level to VPRE, which shares the divider node with VREF.
