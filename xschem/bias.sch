@@ -281,6 +281,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 1000 0 0 {name=C9[1:0] model=cap_mim_m3_1
 C {lab_pin.sym} 4900 970 2 0 {name=l459 lab=VG}
 C {lab_pin.sym} 4900 1030 2 0 {name=l460 lab=VDD}
 T {holds VG through the preset} 4950 990 0 0 0.2 0.2 {}
+T {VCASP DRIVE} 3100 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 3220 100 0 0 {name=R90 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3220 70 2 0 {name=l900 lab=VDD}
+C {lab_pin.sym} 3220 130 2 0 {name=l901 lab=VCASP_DRIVE_SRC}
+C {lab_pin.sym} 3200 100 0 0 {name=l902 lab=VSS}
+T {R20/8 at 8 uA} 3270 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 250 0 0 {name=M90 L=2 W=10.664 nf=1 mult=1 ad=3.0926 pd=21.908 as=3.0926 ps=21.908 nrd=0.0272 nrs=0.0272 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 220 2 0 {name=l903 lab=VCASP_DRIVE_SRC}
+C {lab_pin.sym} 3180 250 0 0 {name=l904 lab=VCASP}
+C {lab_pin.sym} 3220 280 2 0 {name=l905 lab=VCASP}
+C {lab_pin.sym} 3220 250 2 0 {name=l906 lab=VDD}
+T {M23 scaled by 8, diode straight onto VCASP} 3270 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=M91[7:0] L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 370 2 0 {name=l907 lab=VCASP}
+C {lab_pin.sym} 3180 400 0 0 {name=l908 lab=NG}
+C {lab_pin.sym} 3220 430 2 0 {name=l909 lab=VSS}
+C {lab_pin.sym} 3220 400 2 0 {name=l910 lab=VSS}
+T {8 M24 units} 3270 390 0 0 0.2 0.2 {}
+T {An overloaded pixel moves VCASP through the gate charge of its cascode, and behind R20 and R21} 3100 500 0 0 0.2 0.2 {}
+T {VCASP was still 10 mV off when RST fell. This branch drives VCASP directly at about 35 kohm.} 3100 520 0 0 0.2 0.2 {}
 T {WIRE LOADS} -20 1190 0 0 0.3 0.3 {}
 C {capa.sym} 0 1300 0 0 {name=CW1 m=1 value=10f}
 C {lab_pin.sym} 0 1270 0 0 {name=lw1p lab=PG}
