@@ -107,11 +107,24 @@ Recovery after a large hit
 A 100,000 e- hit in pixel 0 must not move the other pixels' next pedestals by more than 1 mV (neighbour_recovery,
 a row of the project's own, design review R21). The hit pixel itself needs two frames, because the soft reset
 returns charge at 10 nA: in the next frame it is 565, 634 and 541 mV off at tt, ss and ff, and one frame later
-1.00, 1.01 and 0.70 mV at tt, ss and ff (recovery bench, extracted core). Its neighbours move by 1.88, 0.17 and 3.59 mV at
-tt, ss and ff, so the row is not met. This is the first recorded attempt, the present circuit with the new
-reference and the redrawn core. In that run the overloaded hold is read in the next frame's reset, and at
-cycle 10 the parked mux precharges the bus from that level to VPRE, which shares the divider node with VREF.
-Which shared line carries the shift is not yet measured, so no fix has been tried.
+1.00, 1.01 and 0.70 mV (recovery bench, extracted core, before the fix below).
+
+- The first run gave 1.88, 0.17 and 3.59 mV at tt, ss and ff on the extracted core (4.60 mV at ff in a later
+  run with the saves below), and only 0.29 mV at ff with the schematic core, so the cause lies in the wiring.
+- With the shared lines saved, frame 7 against frame 1 at ff showed VCASP as the main path. As pixel 0's OUT
+  leaves its 1.88 V ceiling during the reset, its cascode's gate charge pulls VCASP down, and behind R20, the
+  replica diode and R21 (about 280 and 100 kohm) VCASP recovers with a time constant of about 420 ns. It was
+  still 10.5 mV low when RST fell. Every neighbour's NP follows it, and NP couples into IN through the input
+  device's gate-drain capacitance, about 0.5 mV at OUT for every mV of NP, so OUT1 ended 4.79 mV low.
+- A smaller term of the opposite sign comes through the divider: the bus holds pixel 0's overloaded level, and
+  VREF sat 0.67 mV high during the reset (about +0.7 mV at OUT). VZ, VG, VBRST, VBN and VCASN stayed within
+  1.5 mV and do not reach IN once RST has fallen.
+- VCASP is now also driven directly by a branch of eight replica units (R90 at one eighth of R20, the lvt diode
+  M90 at eight times M23, and eight M24 units as M91), which draws 8 uA and brings the line's source impedance to
+  about 32 kohm. Four units onto VCASP gave 1.32 mV at ff, and eight units behind R21 2.41 mV, both too much.
+- With the drive branch the neighbours move by 0.045, 0.367 and 0.470 mV at tt, ss and ff (recovery bench,
+  extracted core, on the reference of the drawn release). The figures on the final circuit are in the
+  datasheet's run.
 
 Layout of the resized soft reset
 --------------------------------

@@ -68,10 +68,33 @@ def verdicts(folder):
     return found
 
 
+def corner_values(records, rows):
+    """One figure text for each (row, corner): the corner's own figure, or for a row that every mismatch sample
+    must hold, the worst of its samples ("ff sample 3" places)."""
+    limits = {row["name"]: row for row in rows}
+    values, samples = {}, {}
+    for (name, where), value in records.items():
+        place = where.split(",")[0]
+        corner, _, sample = place.partition(" sample ")
+        if not sample:
+            values[(name, place)] = value
+            continue
+        if not sample.isdigit():
+            raise SystemExit(f"results.py: cannot read the place '{where}' of row {name}")
+        float(value[0])
+        samples.setdefault((name, corner), []).append(value)
+    for (name, corner), found in samples.items():
+        row = limits.get(name)
+        if row is None or ("max" in row) == ("min" in row):
+            raise SystemExit(f"results.py: row {name} has samples but no single bound to pick its worst by")
+        pick = max if "max" in row else min
+        values[(name, corner)] = pick(found, key=lambda value: float(value[0]))
+    return values
+
+
 def row_table(config, folder, stretch):
-    # a mismatch row's place reads "ss, sigma/mean of 30 samples"
-    values = {(name, where.split(",")[0]): value for (name, where), value in
-              read_values(Path(folder) / "spec" / "values.csv").items()}
+    # a mismatch row's place reads "ss, sigma/mean of 30 samples", or "ff sample 3" for each of its samples
+    values = corner_values(read_values(Path(folder) / "spec" / "values.csv"), spec_rows(config))
     status = verdicts(folder)
     rows = []
     for row in spec_rows(config):
@@ -82,12 +105,13 @@ def row_table(config, folder, stretch):
         for corner in CORNERS:
             text, _ = values.get((row["name"], corner), (None, None))
             cells.append(f"{float(text):.4g}" if text is not None else "")
-        expected = ["ss"] if "samples" in row else row.get("corners", CORNERS)
+        expected = row.get("corners", ["ss"] if "samples" in row else CORNERS)
         missing = [corner for corner, cell in zip(CORNERS, cells) if corner in expected and not cell]
         if missing:
             raise SystemExit(f"results.py: no figure of row {row['name']} at {', '.join(missing)} in {folder}")
         if "samples" in row:
-            cells = [f"{cell} ({row['samples']} samples)" if cell else "" for cell in cells]
+            kind = "samples" if "statistic" in row else "samples, worst"
+            cells = [f"{cell} ({row['samples']} {kind})" if cell else "" for cell in cells]
         if bench in ("sequencer", "flow"):
             cells = [cells[0] + " (one run)", "", ""]
         verdict = status.get(row["about"])

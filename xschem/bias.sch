@@ -63,7 +63,7 @@ C {lab_pin.sym} 280 250 0 0 {name=l61 lab=KICK}
 C {lab_pin.sym} 320 280 2 0 {name=l62 lab=NG}
 C {lab_pin.sym} 320 250 2 0 {name=l63 lab=VSS}
 T {pulls PG down from zero current} 370 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 550 0 0 {name=MSTARTG L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 550 0 0 {name=MSTARTG L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 520 2 0 {name=l461 lab=VG}
 C {lab_pin.sym} 280 550 0 0 {name=l462 lab=KICK}
 C {lab_pin.sym} 320 580 2 0 {name=l463 lab=VSS}
