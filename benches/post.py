@@ -55,21 +55,28 @@ def linearity(folder):
 
 
 def recovery(folder):
-    names = _names("ped_before") + _names("ped_after") + _names("ped_overload") + _names("ped_large")
-    names += ["ped_large_next0", "t_rst_rise", "t_rst_fall"]
+    names = _names("ped_before") + _names("ped_after") + _names("ped_overload") + ["t_rst_rise", "t_rst_fall"]
     values = measure.read_values(folder / "run.log", names)
     before = _columns(values, "ped_before")
-    large = _columns(values, "ped_large")
     waveform = measure.read_columns(folder / "reset_out.txt")
     final = values["t_rst_fall"] - RESET_GUARD
     settle = measure.settling_time(waveform["time"], waveform["out0"], values["t_rst_rise"], final, 1e-3)
     return {
         "pedestal_shift_mv": measure.pedestal_shift_mv(before, _columns(values, "ped_after")),
         "overload_shift_mv": measure.pedestal_shift_mv(before, _columns(values, "ped_overload")),
+        "reset_settle_ns": settle * 1e9,
+    }
+
+
+def large_hit(folder):
+    names = _names("ped_before") + _names("ped_large") + ["ped_large_next0"]
+    values = measure.read_values(folder / "run.log", names)
+    before = _columns(values, "ped_before")
+    large = _columns(values, "ped_large")
+    return {
         "neighbour_shift_mv": measure.pedestal_shift_mv(before[1:], large[1:]),
         "hit_pixel_shift_mv": measure.pedestal_shift_mv(before[:1], large[:1]),
         "hit_pixel_shift2_mv": measure.pedestal_shift_mv(before[:1], [values["ped_large_next0"]]),
-        "reset_settle_ns": settle * 1e9,
     }
 
 
@@ -224,6 +231,7 @@ BENCHES = {
     "gain": gain,
     "linearity": linearity,
     "recovery": recovery,
+    "large_hit": large_hit,
     "injection": injection,
     "noise": noise,
     "stability": stability,

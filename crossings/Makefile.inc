@@ -3,10 +3,11 @@
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_OUT := $(BUILD)/crossings
 CROSSINGS_ALL := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low,sf_cold_low,fs_hot_low
-# Injection follows Cinj's cap corner, and linearity loses headroom when slow and cold.
+# Injection follows Cinj's cap corner, linearity loses headroom when slow and cold, and the large hit
+# is taken at the same four.
 CROSSINGS_FEW := ss_rc_low,ff_rc_high,ss_cold_high,sf_cold_low
 CROSSINGS_RUNS := gain=$(CROSSINGS_ALL) recovery=$(CROSSINGS_ALL) startup=$(CROSSINGS_ALL) \
-  injection=$(CROSSINGS_FEW) linearity=$(CROSSINGS_FEW)
+  injection=$(CROSSINGS_FEW) linearity=$(CROSSINGS_FEW) large_hit=$(CROSSINGS_FEW)
 
 # The stability bench joins once its deck exists.
 ifneq ($(wildcard benches/stability.sp),)

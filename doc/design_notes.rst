@@ -280,10 +280,12 @@ Benches and measurements
   the wire loads of ``spice/pixel_wired.spice`` under the name pixel_wired, so that signoff does not put the
   extraction in its place. Those loads are lumped from the extraction of the drawn core.
 
-- The recovery bench adds a 100,000 e- hit in pixel 0 in frame 6 and reads frames 7 and 8. The soft reset slews
-  at 10 nA and needs two frames to clear a hit that large from its own pixel. neighbour_shift_mv is the largest
-  shift of pixels 1 to 3 in frame 7, and hit_pixel_shift_mv and hit_pixel_shift2_mv are pixel 0's shifts in
-  frames 7 and 8, all against the no-hit frame 1. The run grew from 17.4 to 26.4 us, about 3 minutes at ss.
+- The large-hit bench puts a 100,000 e- hit into pixel 0 in frame 2 and reads frames 3 and 4. The soft reset
+  slews at 10 nA and needs two frames to clear a hit that large from its own pixel. neighbour_shift_mv is the
+  largest shift of pixels 1 to 3 in frame 3, and hit_pixel_shift_mv and hit_pixel_shift2_mv are pixel 0's shifts
+  in frames 3 and 4, all against the no-hit frame 1. It shares its channel and tester with the recovery bench
+  (``benches/recovery_fixture.spice``). The case first ran as frames 6 to 8 of the recovery bench, which then
+  took 26.4 us of simulated time, and the 30 mismatch samples of the overload row at ss paid for it too.
 - ``make channel`` prints the charge of each column and the figures with their units from the run's own logs,
   and stops unless the run simulated the pixel core as extracted.
 

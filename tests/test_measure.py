@@ -519,39 +519,40 @@ def test_recovery_post_takes_the_final_level_before_the_edge(tmp_path):
     assert post.recovery(tmp_path)["reset_settle_ns"] == pytest.approx(156.5, rel=2e-3)
 
 
-def test_recovery_post_of_the_large_hit(tmp_path):
+def test_recovery_posts_of_the_large_hit(tmp_path):
     # pixel 0 is 650 mV low in the next frame and 0.3 mV high in the one after, pixel 2 is 1.5 mV low
     _write_recovery(tmp_path, large=(0.32, 0.9702, 0.9685, 0.9696), large_next0=0.9703)
-    figures = post.recovery(tmp_path)
+    figures = post.large_hit(tmp_path)
     assert figures["neighbour_shift_mv"] == pytest.approx(1.5)
     assert figures["hit_pixel_shift_mv"] == pytest.approx(650.0)
     assert figures["hit_pixel_shift2_mv"] == pytest.approx(0.3)
+    figures = post.recovery(tmp_path)
     assert figures["pedestal_shift_mv"] == pytest.approx(0.0)
     assert figures["overload_shift_mv"] == pytest.approx(0.0)
 
 
-def test_recovery_post_takes_the_worst_neighbour_in_either_order(tmp_path):
+def test_large_hit_post_takes_the_worst_neighbour_in_either_order(tmp_path):
     for large, worst in (((0.97, 0.9712, 0.9692, 0.97), 1.2), ((0.97, 0.9688, 0.9709, 0.97), 1.2),
                          ((0.97, 0.97, 0.9705, 0.9691), 0.9), ((0.97, 0.9709, 0.97, 0.9695), 0.9)):
         _write_recovery(tmp_path, large=large)
-        assert post.recovery(tmp_path)["neighbour_shift_mv"] == pytest.approx(worst)
+        assert post.large_hit(tmp_path)["neighbour_shift_mv"] == pytest.approx(worst)
 
 
-def test_recovery_post_keeps_the_hit_pixel_out_of_the_neighbours(tmp_path):
+def test_large_hit_post_keeps_the_hit_pixel_out_of_the_neighbours(tmp_path):
     _write_recovery(tmp_path, large=(0.9704, 0.9701, 0.97, 0.97))
-    figures = post.recovery(tmp_path)
+    figures = post.large_hit(tmp_path)
     assert figures["neighbour_shift_mv"] == pytest.approx(0.1)
     assert figures["hit_pixel_shift_mv"] == pytest.approx(0.4)
 
 
-def test_recovery_post_needs_every_pedestal(tmp_path):
+def test_large_hit_post_needs_every_pedestal(tmp_path):
     for name in ("ped_large3", "ped_large_next0"):
         _write_recovery(tmp_path, drop=name)
         with pytest.raises(MeasureError, match=f"not printed: {name}"):
-            post.recovery(tmp_path)
+            post.large_hit(tmp_path)
 
 
-def test_recovery_post_refuses_a_garbled_pedestal(tmp_path):
+def test_large_hit_post_refuses_a_garbled_pedestal(tmp_path):
     _write_recovery(tmp_path, replace=("ped_large2 = 0.97", "ped_large2 = 0.97x"))
     with pytest.raises(MeasureError, match="ped_large2 is not a number"):
-        post.recovery(tmp_path)
+        post.large_hit(tmp_path)
