@@ -85,14 +85,18 @@ reference, and the cluster was redrawn.
   before). At the cap-low crossings, 30 samples each (``make mismatch``, outside CI), the margin is 47.38 to
   52.45 degrees at tt_rc_low (sigma 1.12) and 45.07 to 51.01 degrees at ss_rc_low (sigma 1.31), so every sample
   holds 45 degrees there, with almost no room at ss_rc_low.
-- The mirror's larger gate makes the reset slower where the preset level VG does not match a pixel's own M7.
-  On the extracted core a 3000 e- hit settles to 1 mV in 566, 466 and 546 ns at tt, ss and ff (recovery bench),
-  against 428, 565 and 534 ns before, so the plan's 450 ns at ss is just missed. In the first five mismatch
-  samples at ss the settling spread from 447 to 810 ns, and the sample at 810 ns left 9.96 mV after the
-  30,000 e- hit. The overload row with 30 samples at ss (overload_recovery_spread) is therefore not met yet and
-  stands in ``signoff/pending``. This is the first recorded attempt at it. A faster preset (VG replicas matched
-  to the pixel's mirror, or a shorter dead time after PRESET) or a smaller mirror with a better-matched tail are
-  the next ones.
+- On the extracted core a 3000 e- hit settles to 1 mV in 566, 466 and 546 ns at tt, ss and ff (recovery bench,
+  before the VCASP drive below), against 428, 565 and 534 ns on the drawn release, so the plan's 450 ns at ss is
+  just missed. The settling rings: at ss OUT undershoots by about 5 mV 300 ns after RST rises, and in mismatch
+  samples with a strong mirror by up to 17 mV.
+- The overload row over 30 samples at ss (overload_recovery_spread) first failed in one sample: OUT of the hit
+  pixel still rang when RST fell and left 9.96 mV after 30,000 e- (recovery bench, extracted core, all 30
+  samples, before the VCASP drive). Two smaller mirrors were tried against it, each on the extracted core with
+  the VCASP drive: 0.6/2 and 0.42/2 both kept that sample under 1.1 mV, but the clearing current then spread by
+  22.9 % and 27.3 % at ss (``make mismatch``), against the 15 % that the matching needs, so both were rejected.
+  With the 0.84/2 mirror and the VCASP drive of the next section every one of the 30 samples holds: the worst
+  is 2.84 mV, and the settling of a 3000 e- hit spreads from 445 to 786 ns (``signoff sim signoff/issapix.toml
+  recovery --corner ss --samples 30``). The VCASP disturbance had slowed the hit pixel's own recovery as well.
 - VG's low track sits between the VSS rail and the static VZ and VBRST tracks, and its jog column at the far end
   of the slot from PRESET and RST. The extraction now couples VG to PRESET by 0.58 fF and to RST by 0.48 fF,
   against 1.59 fF to PRESET before. Four presets bump VG by 10.98, 11.35 and 10.19 mV at tt, ss and ff on the
@@ -123,8 +127,13 @@ returns charge at 10 nA: in the next frame it is 565, 634 and 541 mV off at tt, 
   M90 at eight times M23, and eight M24 units as M91), which draws 8 uA and brings the line's source impedance to
   about 32 kohm. Four units onto VCASP gave 1.32 mV at ff, and eight units behind R21 2.41 mV, both too much.
 - With the drive branch the neighbours move by 0.045, 0.367 and 0.470 mV at tt, ss and ff (recovery bench,
-  extracted core, on the reference of the drawn release). The figures on the final circuit are in the
-  datasheet's run.
+  extracted core, on the reference of the drawn release). With the new reference the large-hit bench gives
+  0.41, 0.18 and 0.17 mV at tt, ss and ff (extracted core), against 1 mV.
+- The drive branch made VG settle later at start-up, because its gates load NG and the start-up kick then ended
+  with VG still high, where only the 160 nA replica sink could bring it down. At ff_rc_high every line was within
+  10 mV only after 13.8 us. MSTARTG, which pulls VG off VDD during the kick, went from L = 2 to L = 0.5, so VG is
+  pulled below its level and its diode brings it back quickly. The start-up time is now 4.18, 5.55 and 3.54 us at
+  tt, ss and ff and at most 5.71 us at the crossings (ff_rc_high). The ENC at tt did not move (74.67 e-).
 
 Layout of the resized soft reset
 --------------------------------
@@ -199,7 +208,8 @@ Bias
   is needed because the loop rings at ff without it.
 - The VBRST diode is eight copies of the pixel's 2 x 2 tail, because a single unit and the 2 x 2 tail differ by
   4 to 8 % over the corners.
-- The VZ replica now repeats MB (0.42/0.5) and the VG replica M7 (0.84/2). The larger mirror takes about eight
+- The VZ replica now repeats MB (0.42/0.5) and the VG replica M7 (0.84/2), so VG spans 0.69 to 1.29 V over
+  the corners instead of the plan's 0.80 to 1.46 V. The larger mirror takes about eight
   times the gate charge at every preset, so VG's MIM is two 29 x 29 um plates and its replica 32 units on a
   160 nA sink. On the schematic four presets bump VG by 8.98 mV at ss (25.9 before). With 16 units the bump was
   9.13 mV, but VG then set the start-up time at 6.79 us at ss and left 0.43 mV of residue.

@@ -197,10 +197,9 @@ design notes (Soft reset over mismatch), each with its run.
    * - R18
      - At ss, one of 10 mismatch samples left 121 mV after a 30,000 e- hit.
      - a large hit makes a false hit in the next frame in about one pixel in ten
-     - Tail at 10 nA at ss and a clearing current (tail x M8/M7) that spreads by about 15 %. The larger mirror
-       slows the reset where the preset level misses a pixel's own mirror, and one of the first five samples at
-       ss still left 9.96 mV.
-     - overload_recovery_spread row (30 samples at ss, every one at most 5 mV), pending.
+     - Tail at 10 nA at ss, a clearing current (tail x M8/M7) that spreads by about 15 %, and VCASP driven at low
+       impedance (R21), which had slowed the hit pixel's own recovery too.
+     - overload_recovery_spread row (30 samples at ss, every one at most 5 mV).
    * - R19
      - The drawn core coupled VG to PRESET, OUT, VREF, PRESETB and RST. Four presets bumped VG by 29 mV at ss,
        and a 3000 e- reset settled in 565 ns.
@@ -211,9 +210,10 @@ design notes (Soft reset over mismatch), each with its run.
    * - R21
      - A 100,000 e- hit in pixel 0 shifted pixels 1 to 3 by -5.1 mV in the next frame at ff.
      - an overloaded pixel makes false hits in its neighbours
-     - Not fixed yet. The shift is 1.88, 0.17 and 3.59 mV at tt, ss and ff on the extracted core, and the row
-       stands in ``signoff/pending`` (design notes, Recovery after a large hit).
-     - neighbour_recovery row (at most 1 mV at every corner), pending.
+     - The overloaded pixel's cascode dragged the shared VCASP, which recovered too slowly behind its filter.
+       VCASP is now also driven directly by a branch of eight replica units (design notes, Recovery after a
+       large hit).
+     - neighbour_recovery row (large-hit bench, at most 1 mV at every corner).
    * - R22
      - A RST_N pulse in mid-frame moved the next pedestal by 0.42 mV at ff, and 1 nA of leakage moved the signal
        by 1.7 % at ss.
