@@ -22,8 +22,8 @@ xreset IN GATE VREF VBRST VZ VG RST PRESET VDD VSS soft_reset
 xsample OUT HOLD SAMPLE VDD VSS sample_hold
 xinject IN VTP TP_HI VDD VSS inject
 
-xloads IN FB OUT xpreamp.NP xreset.Z xreset.MIR xreset.GA xreset.RSTB xreset.PRESETB xinject.PLATE VSS
-+ pixel_loads zmir_load={zmir_load}
+xloads IN FB OUT xpreamp.NP xpreamp.NN xreset.Z xreset.T xreset.TMID xreset.MIR xreset.GA xreset.RSTB
++ xreset.PRESETB xsample.SAMPLEB xinject.PLATE xinject.TP_LO VSS pixel_loads zmir_load={zmir_load}
 .ends stability_pixel
 
 Vsupply vdd 0 {vdd}
