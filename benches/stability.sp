@@ -10,7 +10,6 @@
 
 * Scale of the estimated wire loads on the soft reset's Z and MIR
 .param zmir_load=1
-.param acq_tail=50p
 
 * PIXEL WITH ITS LOOPS OPEN
 * The pixel of spice/pixel_wired.spice with three nets split where pixel_core joins them: the preamp's OUT,
@@ -22,7 +21,7 @@ xreset IN GATE VREF VBRST VZ VG RST PRESET VDD VSS soft_reset
 xsample OUT HOLD SAMPLE VDD VSS sample_hold
 xinject IN VTP TP_HI VDD VSS inject
 
-xloads IN FB OUT xpreamp.NP xpreamp.NN xreset.Z xreset.T xreset.TMID xreset.MIR xreset.GA xreset.RSTB
+xloads IN FB OUT xpreamp.NP xpreamp.NN xreset.Z xreset.T xreset.TMID xreset.MIR xreset.GA
 + xreset.PRESETB xsample.SAMPLEB xinject.PLATE xinject.TP_LO VSS pixel_loads zmir_load={zmir_load}
 .ends stability_pixel
 
@@ -43,25 +42,17 @@ Rcol_en low_source col_en 1k
 
 * ACQUISITION
 * The Cf loop is opened between the preamp's OUT and the plate, which also carries the soft reset's gate select.
-* IN has no DC path in acquisition, so RST stays high and the soft reset's tail gate sits on a tail-size diode,
-* which holds the pair on for the operating point and puts its loop pole near 20 kHz, far below the Cf loop's
-* crossover. At ff and 85 C the clamps MC1 and MC2 leak into Z and MIR with their gates at VDD (2 nA and 0.8 nA
-* at L = 0.15), which can starve a 50 pA tail and stop the mirror, so the diode also takes the leakage of one
-* replica of each. The replicas must keep the clamps' size.
-* The replicas' drains sit one diode up, because at the diode's own level they leak twice what the clamps do, and
-* the surplus would reach the pair and pull its pole up to the crossover.
-Itail_low vdd vbrst_low {acq_tail}
-xclamp_z leak_acq vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
-xclamp_mir leak_acq vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
-xleak_acq leak_acq leak_acq vbrst_low 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-+ nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
-xtail_low vbrst_low vbrst_low 0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-+ nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+* The pixel sits in its acquisition state, with the soft reset off. IN has no DC path there, so a servo far
+* below the band (a 1 uS transconductance behind a 1e6 s low-pass) sets OUT to VREF at the operating point and
+* adds under 1e-5 to the loop gain at 1 kHz.
+Rrst_acq low_source rst_acq 1k
+Eservo servo_error 0 out_acq vref 1
+Rservo servo_error servo_slow 1meg
+Cservo servo_slow 0 1
+Gservo 0 in_acq servo_slow 0 1u
 Cdet_acq in_acq 0 5.5f
 Ileak_acq in_acq 0 10p
-xacq in_acq out_acq load_acq load_acq hold_acq vtp tp_hi rst preset sample_on vbn vcasn vcasp vbrst_low vref vz vg
+xacq in_acq out_acq load_acq load_acq hold_acq vtp tp_hi rst_acq preset sample_on vbn vcasn vcasp vbrst vref vz vg
 + vdd 0 stability_pixel
 xmux_acq hold_acq 0 0 0 bus_acq col_en col_en col_en col_en prech vpre vdd 0 col_mux
 Vinj_acq load_acq out_acq dc 0 ac 0

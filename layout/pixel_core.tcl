@@ -10,7 +10,7 @@
 #                the main middle channel and the PMOS row of the preamp, inverters and sample switch.
 #   y 35 .. 40   VDD tap strip, the high control channel and the VDD rail.
 # The soft reset is one cluster between M1 and the inverters. Its NMOS gates face the low channel and
-# its PMOS gates the cluster's high one, so RST, RSTB, PRESET, PRESETB and OUT reach it only from
+# its PMOS gates the cluster's high one, so RST, PRESET, PRESETB and OUT reach it only from
 # beyond the tap strips. Z, MIR and GA stay between the rows: short tracks (Z on m3, GA on m4) and m2
 # columns from each NMOS terminal to the PMOS one over it.
 # IN has no track: an m4 spine at the left edge joins Cf, Cinj, M1's gate, MB's drain and M8's drain.
@@ -24,8 +24,7 @@ set devices {
     M3      nfet_01v8     2    0.5  1  OUT     VCASN   NN
     M4      nfet_01v8     1    2    1  NN      VBN     VSS
     MT      nfet_01v8     0.5  4    1  T       VBRST   VSS
-    MS1     nfet_01v8     0.42 0.15 1  Z       RST     T
-    MS2     nfet_01v8     0.42 0.15 1  VDD     RSTB    T
+    MS1     nfet_01v8_lvt 1    0.5  1  Z       VBRST   T
     MA      nfet_01v8     0.42 0.5  1  MIR     GA      Z
     MB      nfet_01v8     0.42 0.5  1  IN      VREF    Z
     M7      pfet_01v8     0.84 2    1  MIR     MIR     VDD
@@ -39,8 +38,6 @@ set devices {
     MG2     pfet_01v8_lvt 0.42 0.35 1  GA      PRESET  OUT
     MG3     nfet_01v8     0.42 0.15 1  VREF    PRESET  GA
     MG4     pfet_01v8_lvt 0.42 1    1  GA      PRESETB VREF
-    MI1     nfet_01v8     0.42 0.15 1  RSTB    RST     VSS
-    MI2     pfet_01v8     0.84 0.15 1  RSTB    RST     VDD
     MI3     nfet_01v8     0.42 0.15 1  PRESETB PRESET  VSS
     MI4     pfet_01v8     0.84 0.15 1  PRESETB PRESET  VDD
     SM1     nfet_01v8     1    0.15 1  OUT     SAMPLE  HOLD
@@ -71,10 +68,8 @@ set nrow {
     MG3 0.35 0 lo end end
     MG1 0.2 1 lo lo -
     MP1 0.2 1 lo - lo
-    MS1 0.2 0 lo end -
-    MS2 0.2 1 lo VDDC loc
+    MS1 0.2 0 lo end loc
     JOGS 0.3 0 - - -
-    MI1 0.3 0 lo lo VSS
     MI3 0.3 0 lo lo VSS
     M3  0.3 0 main lo main
     M4  0.3 0 main main VSS
@@ -89,14 +84,13 @@ set prow {
     MG4 c 0.3 1 hic end hic
     MG2 c 0.2 0 hic - hic
     MC1 c 0.2 0 hic end VDDC
-    MI2 p 0.3 0 hi end VDD
     MI4 p 0.3 0 hi hi VDD
     M2  p 0.3 0 main hi hi
     SM4 p 0.3 0 main main VDD
     SM2 p 0.3 1 main hi main
 }
 # m1 straps between neighbours' contacts: device terminal device terminal
-set straps {MAB mir MP3 d  MG3 s MG1 s  MP1 d MS1 d  MS1 s MS2 s  MP2 d MC2 d  MG4 d MG2 d}
+set straps {MAB mir MP3 d  MG3 s MG1 s  MP1 d MS1 d  MP2 d MC2 d  MG4 d MG2 d}
 set jnrow {JM1 2.2  JM2 0.6  JM3 0.6}
 set jprow {JM4 6.6}
 
@@ -113,7 +107,7 @@ set PITCH 0.7
 set YJN 1.4 ; set YJT 3.3
 # Tracks (index from the row or the rail side). Nets on one index must not overlap in x.
 set tracks {
-    lo   {VG 0  VZ 1  VBRST 1  RSTB 2  RST 3  OUT 4  PRESETB 5  PRESET 6}
+    lo   {VG 0  VZ 1  VBRST 2  RST 3  OUT 4  PRESETB 5  PRESET 6}
     loc  {Z 0  T 0  GA 1}
     main {NN 0  HOLD 0  VCASN 1  SAMPLE 1  VBN 2  SAMPLEB 2  VCASP 3}
     hic  {PRESETB 0  PRESET 1  RST 2  OUT 3  VG 4  VREF 5}
@@ -380,7 +374,7 @@ proc phalf {name side flip gchan dchan schan} {
         default { return [extent $name $side p $flip $gchan $dchan $schan] }
     }
 }
-set partner {MM MAB MG4 MG3 MC1 MP1 MI2 MI1 MI4 MI3}
+set partner {MM MAB MG4 MG3 MC1 MP1 MI4 MI3}
 set start {c 1.9 p 0.0}
 set extra [dict create]
 for {set pass 0} {$pass < 20} {incr pass} {
@@ -396,7 +390,7 @@ for {set pass 0} {$pass < 20} {incr pass} {
         MM [expr {$xdev(MAB) + [pair_pitch] - [mirror_pitch]}] \
         MG4 $xdev(MG3) \
         MC1 [expr {$xdev(MP1) + [dx MP1] + [dx MC1]}] \
-        MI2 $xdev(MI1) MI4 $xdev(MI3)]
+        MI4 $xdev(MI3)]
     array set xrow $start
     set short 0
     foreach {name row gap flip gchan dchan schan} $prow {
@@ -540,7 +534,7 @@ column VREF $xv $yv3 $yv
 # JOGS BETWEEN THE CHANNELS
 # VG, OUT, RST, PRESET and PRESETB run in more than one control channel; each joins its tracks on an
 # m2 column in the row's empty slot. VG keeps to the east end, away from PRESET and RST, and T passes
-# down to the tail at the west end. PRESETB and RSTB also leave the inverters on their drains' columns.
+# down to the tail at the west end. PRESETB also leaves its inverter on the drain's column.
 foreach {net dx chans} {OUT -1.4 {lo hic hi} RST -0.7 {lo hic hi} PRESET 0.0 {lo hic hi} PRESETB 0.7 {hic hi} VG 2.1 {lo hic}} {
     set xj [expr {$xdev(JOGS) + $dx}]
     set ys {}
@@ -552,10 +546,9 @@ foreach {net dx chans} {OUT -1.4 {lo hic hi} RST -0.7 {lo hic hi} PRESET 0.0 {lo
     }
     m2v $net $xj [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
-foreach {lower upper} {MI1 MI2 MI3 MI4} {
+foreach {lower upper} {MI3 MI4} {
     lassign [dict get $term $lower d] xl yl
     lassign [dict get $term $upper d] xu yu
-    if {$upper eq "MI2"} { via1 $xu $yu }
     m2v [p $lower d] $xl $yl $yu
 }
 
@@ -657,12 +650,13 @@ vwire m2 $xshield $YSN 31.0 0.3 ; stack12 $xshield $YSN
 set xse [expr {$xdev(JOGS) - 2.6}]
 hwire m3 [expr {$xshield - 0.15}] $xse $YSN 0.34
 set xpw [expr {$xdev(MM) - [mirror_pitch] - 0.5}]
-lassign [dict get $term MS2 d] xpe
+lassign [dict get $term MC1 s] xs
+set xpe [expr {$xs + 0.9}]
 tap_rail [expr {$xpw - 0.2}] [expr {$xpe + 0.3}] $YSPC n
 hwire m3 [expr {$xpw - 0.2}] [expr {$xpe + 0.2}] $YSPC 0.34
 stack12 $xpw $YSPC ; via2 $xpe $YSPC
-# MC1's source lands next to MS2's drain on the strip
-hwire m2 [expr {$xdev(MC1) + [dx MC1] + 0.55}] $xpe $YSPC 0.36
+# the strip's east tie sits just past MC1's source
+hwire m2 $xs [expr {$xpe + 0.2}] $YSPC 0.36
 # The west tie clears M1, which sits over the mirror.
 set xtie [expr {max($xpw, $xdev(M1) + [phalf M1 1 0 - - -] + 0.3)}]
 foreach x [list $xtie $xpe] { vwire m1 $x $YSPC $YSP 0.3 }

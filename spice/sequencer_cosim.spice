@@ -19,22 +19,24 @@ aprech_invert d_prech_low d_prech sequencer_invert
 * OUTPUT BRIDGES
 * The high level is the vdd parameter of the corner, not the VDD pin, which the bridges cannot follow.
 aout [d_tp3 d_tp2 d_tp1 d_tp0 d_en3 d_en2 d_en1 d_en0 d_prech d_sample d_preset d_rst]
-+ [%vd(tp3 VSS) %vd(tp2 VSS) %vd(tp1 VSS) %vd(tp0 VSS) %vd(en3 VSS) %vd(en2 VSS) %vd(en1 VSS)
-+ %vd(en0 VSS) %vd(prech VSS) %vd(sample VSS) %vd(preset VSS) %vd(rst VSS)] sequencer_out
++ [%vd(drive_tp3 VSS) %vd(drive_tp2 VSS) %vd(drive_tp1 VSS) %vd(drive_tp0 VSS) %vd(drive_en3 VSS)
++ %vd(drive_en2 VSS) %vd(drive_en1 VSS) %vd(drive_en0 VSS) %vd(drive_prech VSS) %vd(drive_sample VSS)
++ %vd(drive_preset VSS) %vd(drive_rst VSS)] sequencer_out
 
 * OUTPUT RESISTANCE
-rtp3 tp3 TP_HI3 500
-rtp2 tp2 TP_HI2 500
-rtp1 tp1 TP_HI1 500
-rtp0 tp0 TP_HI0 500
-ren3 en3 COL_EN3 500
-ren2 en2 COL_EN2 500
-ren1 en1 COL_EN1 500
-ren0 en0 COL_EN0 500
-rprech prech PRECH 500
-rsample sample SAMPLE 500
-rpreset preset PRESET 500
-rrst rst RST 500
+* ngspice folds node names to one case, so the bridge side is named apart from the pins.
+rtp3 drive_tp3 TP_HI3 500
+rtp2 drive_tp2 TP_HI2 500
+rtp1 drive_tp1 TP_HI1 500
+rtp0 drive_tp0 TP_HI0 500
+ren3 drive_en3 COL_EN3 500
+ren2 drive_en2 COL_EN2 500
+ren1 drive_en1 COL_EN1 500
+ren0 drive_en0 COL_EN0 500
+rprech drive_prech PRECH 500
+rsample drive_sample SAMPLE 500
+rpreset drive_preset PRESET 500
+rrst drive_rst RST 500
 
 * A single threshold at half supply keeps the clock from passing through the unknown state, which
 * Icarus would count as two rising edges.

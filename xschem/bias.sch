@@ -199,7 +199,7 @@ C {lab_pin.sym} 4620 -370 2 0 {name=l209 lab=STACK1,STACK2,STACK3,STACK4,STACK5,
 C {lab_pin.sym} 4620 -400 2 0 {name=l210 lab=VDD}
 T {six units in series, 83 nA} 4670 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -400 0 0 {name=M36[15:0] L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5220 -430 2 0 {name=l231 lab=VBRST}
+C {lab_pin.sym} 5220 -430 2 0 {name=l231 lab=TOP1,TOP1,TOP2,TOP2,TOP3,TOP3,TOP4,TOP4,TOP5,TOP5,TOP6,TOP6,TOP7,TOP7,TOP8,TOP8}
 C {lab_pin.sym} 5180 -400 0 0 {name=l232 lab=VBRST}
 C {lab_pin.sym} 5220 -370 2 0 {name=l233 lab=MID1,MID1,MID2,MID2,MID3,MID3,MID4,MID4,MID5,MID5,MID6,MID6,MID7,MID7,MID8,MID8}
 C {lab_pin.sym} 5220 -400 2 0 {name=l234 lab=VSS}
@@ -213,6 +213,12 @@ T {two in parallel over two in parallel} 5570 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5220 -250 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5220 -280 2 0 {name=l263 lab=VBRST}
 C {lab_pin.sym} 5220 -220 2 0 {name=l264 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5500 -200 0 0 {name=M112[7:0] L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5520 -230 2 0 {name=l911 lab=VBRST}
+C {lab_pin.sym} 5480 -200 0 0 {name=l912 lab=VBRST}
+C {lab_pin.sym} 5520 -170 2 0 {name=l913 lab=TOP1,TOP2,TOP3,TOP4,TOP5,TOP6,TOP7,TOP8}
+C {lab_pin.sym} 5520 -200 2 0 {name=l914 lab=VSS}
+T {copies of the pixel's cascode MS1 on each stack} 5570 -210 0 0 0.2 0.2 {}
 T {SOFT RESET REFERENCE} 5900 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 -400 0 0 {name=M108 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 6020 -430 2 0 {name=l473 lab=VDD}
@@ -238,7 +244,7 @@ C {lab_pin.sym} 6280 -400 0 0 {name=l486 lab=PG_RST}
 C {lab_pin.sym} 6320 -370 2 0 {name=l487 lab=PG_RST}
 C {lab_pin.sym} 6320 -400 2 0 {name=l488 lab=VDD}
 T {diode, 2 units} 6370 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6620 -130 0 0 {name=R23[7:0] W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6620 -130 0 0 {name=R23[7:0] W=0.35 L=76 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6620 -160 2 0 {name=l489 lab=CTAT,LADDER1,LADDER2,LADDER3,LADDER4,LADDER5,LADDER6,LADDER7}
 C {lab_pin.sym} 6620 -100 2 0 {name=l490 lab=LADDER1,LADDER2,LADDER3,LADDER4,LADDER5,LADDER6,LADDER7,VSS}
 C {lab_pin.sym} 6600 -130 0 0 {name=l491 lab=VSS}

@@ -14,7 +14,7 @@ C {ipin.sym} -500 -120 0 0 {name=p7 lab=RST}
 C {ipin.sym} -500 -90 0 0 {name=p8 lab=PRESET}
 C {iopin.sym} -500 -60 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -500 -30 0 0 {name=p10 lab=VSS}
-T {TAIL AND STEERING} -20 -460 0 0 0.3 0.3 {}
+T {TAIL AND CASCODE} -20 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MT1 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=lt1 lab=T}
 C {lab_pin.sym} -20 -300 0 0 {name=lt2 lab=VBRST}
@@ -36,16 +36,12 @@ C {lab_pin.sym} -320 -450 0 0 {name=lt14 lab=VBRST}
 C {lab_pin.sym} -280 -420 0 0 {name=lt15 lab=VSS}
 C {lab_pin.sym} -280 -450 0 0 {name=lt16 lab=VSS}
 T {long L: 10 nA, always on} 60 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MS1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt cascode on VBRST: holds T 0.1 V or more above VSS, so that Z never sees T's wiring} 60 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l5 lab=Z}
-C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=RST}
+C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=VBRST}
 C {lab_pin.sym} 20 -120 0 0 {name=l7 lab=T}
 C {lab_pin.sym} 20 -150 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l10 lab=RSTB}
-C {lab_pin.sym} 20 30 0 0 {name=l11 lab=T}
-C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VSS}
 T {FEEDBACK PAIR} 380 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l13 lab=MIR}
@@ -79,6 +75,7 @@ C {lab_pin.sym} 1180 -300 0 0 {name=l30 lab=RST}
 C {lab_pin.sym} 1220 -270 0 0 {name=l31 lab=Z}
 C {lab_pin.sym} 1220 -300 0 0 {name=l32 lab=VDD}
 T {L = 0.5: at 0.15 each leaks 2 nA at ff, 85 C} 1260 -310 0 0 0.2 0.2 {}
+T {MC1 steers the tail current to VDD out of reset} 1260 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MC2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1180 -150 0 0 {name=l34 lab=RST}
@@ -127,16 +124,6 @@ C {lab_pin.sym} 2020 150 0 0 {name=l80 lab=VDD}
 T {lvt passes VREF at ss, L = 1 stops leakage from OUT into VREF} 2060 140 0 0 0.2 0.2 {}
 T {MA gate is held at VREF during PRESET. With OUT overloaded, MA would otherwise pull MIR below VG through the preset switches.} 1980 240 0 0 0.2 0.2 {}
 T {INVERTERS} 380 -10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 70 0 0 {name=l45 lab=RSTB}
-C {lab_pin.sym} 380 100 0 0 {name=l46 lab=RST}
-C {lab_pin.sym} 420 130 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 420 100 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MI2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 380 200 0 0 {name=l50 lab=RST}
-C {lab_pin.sym} 420 230 0 0 {name=l51 lab=RSTB}
-C {lab_pin.sym} 420 200 0 0 {name=l52 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MI3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l53 lab=PRESETB}
 C {lab_pin.sym} 780 100 0 0 {name=l54 lab=PRESET}
