@@ -58,40 +58,50 @@ cycles      activity
 In the readout window the column that COL_SEL selects is connected from the second cycle that the code is stable
 until the code changes or the window ends, and the bus is precharged to VPRE at every other time. A column is
 connected at most once in a window, so a return to a column already read leaves the bus at VPRE. The pad settles
-within 250 ns of a column switch (the settling stretch row).
+within 250 ns of a column switch between held levels within the 3000 e- range (the settling stretch row).
+
+The figures are for a charge that arrives early in the acquisition, at the start of cycle 13 in the benches. A
+charge that arrives later is integrated only in part before the hold opens at the end of cycle 19.
 
 .. image:: pad_settling.png
 
 Results
 -------
 
-The table below was generated from the run of the drawn release, before the soft reset was resized, and has not
-been regenerated since. The figures of the resized soft reset are in the README and the design notes, each with
-its run.
+The table below is generated from the run that it names. Rows with samples give the worst of their 30
+mismatch samples.
 
 .. include:: datasheet_results.rst
 
-At tt the four pixels, the bias block and the pad buffer draw 134.4 uW at their DC operating point, against the
-channel bench's frame average of 134.8 uW. The pad buffer's sink takes two thirds of it, because it must hold the
-follower's bandwidth against the tester's 10 pF.
+The stretch row for the ENC (50 e-) gates nothing and is not reached. The frozen reset noise alone is about
+54 e- in the model and 64 e- in the noise bench at tt. It is set by the soft reset's pair and mirror against
+Cf, close to 2nkT·Cf, and cannot be lowered below 50 e- with the specified Cf near 6 fF.
+
+At tt the channel draws 152.6 uW averaged over the hit frame (channel bench). At their DC operating points the
+bias block draws 40.7 uW, the pad buffer 90.2 uW and each pixel 5.4 uW (model bench at tt). The pad buffer's
+sink takes three fifths of the total, because it must hold the follower's bandwidth against the tester's 10 pF.
+Both runs are those of the results table.
 
 .. image:: gain_corners.png
 
 Overload and leakage
 --------------------
 
-The soft reset returns charge at its tail current, 9.4, 10.0 and 10.7 nA at ss, tt and ff (7.7 to 12.9 nA at
-the crossings of the ranges), so a hit larger than a few tens of thousands of electrons is not cleared within one
-1 us reset phase. A 100,000 e- hit takes two frames to clear from its own pixel: the next frame's pedestal is
-565, 634 and 541 mV off at tt, ss and ff, and the one after that within about 1 mV (recovery bench, extracted
-core). Over mismatch the clearing current spreads by 15 % (sigma over mean) at ss, so the hit that one pixel in
-a thousand clears within a frame is smaller than the nominal figures below. Leakage above the specification's
-10 pA drifts OUT upward during acquisition at a rate of I/Cf. The model gives both limits at each corner from its block
-parameters: the largest hit that the reset clears before the next sample (the slew current times the 0.9 us after
-PRESET, less the settling to the recovery limit), and the largest leakage at which the drift and a 3000 e-
-full-scale hit together stay below the cascode ceiling. The ceiling is the OUT level where the incremental charge
-gain has fallen by 1 %. The model's table above gives the figures. The recovery bench's 30,000 e- case is
-cleared at every corner (overload_recovery row), which agrees with the model's limit of 31,000 e- at ss.
+The soft reset returns charge at its tail current, 10.0, 10.5 and 11.2 nA at ss, tt and ff (startup bench,
+schematic), so a hit larger than a few tens of thousands of electrons is not cleared within one 1 us reset phase.
+A 100,000 e- hit in one pixel leaves that pixel's next pedestal 742, 700 and 765 mV off at tt, ss and ff, and the
+one after that 0.61, 6.07 and 0.97 mV off (large-hit bench, extracted core). Over mismatch the clearing current
+spreads by 14.4 % (sigma over mean) at ss (``make mismatch``, schematic), so the hit that one pixel in a thousand
+clears within a frame is smaller than the nominal figures below. A column read after one that holds a hit of some
+tens of thousands of electrons reads low in the same readout window, because the follower cannot pull the 10 pF
+pad down within the precharge cycle. The neighbour figures are held pedestals at the holds, not pad readings.
+Leakage above the specification's 10 pA drifts OUT upward during acquisition at a rate of I/Cf. The model gives
+both limits at each corner from its block parameters: the largest hit that the reset clears before the next sample
+(the slew current times the 0.9 us after PRESET, less the settling to the recovery limit), and the largest leakage
+at which the drift and a 3000 e- full-scale hit together stay below the cascode ceiling. The ceiling is the OUT
+level where the incremental charge gain has fallen by 1 %. The model's table above gives the figures. The recovery
+bench's 30,000 e- case is cleared at every corner (overload_recovery row), which agrees with the model's limit of
+47,300 e- at ss.
 
 Model sweeps
 ------------
@@ -99,7 +109,7 @@ Model sweeps
 ``make model-sweeps`` runs the model bench at tt, ss and ff and then the model's sweeps into
 ``doc/model_sweeps.rst``, which names its commit, and ``make datasheet`` draws the plots below from them and from
 the signoff run above (transistor points at tt). The ENC changes little with the acquisition time, because the
-frozen reset noise (about 51 to 55 e- in the model) sets it. The series term and the leakage term both grow with
+frozen reset noise (about 52 to 57 e- in the model) sets it. The series term and the leakage term both grow with
 a longer acquisition, the series term because the gate then passes more of the flicker noise. The transfer curve
 is linear well beyond the 3000 e- range and bends as OUT nears the cascode ceiling. The model's OUT stops 50 mV
 below VDD, where its OUT sweep ends.
@@ -116,7 +126,8 @@ Layout
 The pixel core (preamplifier, soft reset, sample switch and injection capacitor) is drawn by
 ``layout/pixel_core.tcl`` at 39.85 x 40.28 um (1605.2 um²), for a 40 um pixel pitch. Each MIM has its own area
 with only m2 and above beneath it. It has zero DRC errors in Magic and in the kit's KLayout deck, and matches its
-schematic in netgen (``signoff run signoff/pixel_core.toml --only drc,lvs`` on the resized soft reset). The column mux, pad buffer, bias block and sequencer are not drawn.
+schematic in netgen (``signoff run signoff/pixel_core.toml``, the run of the results table). The column mux, pad
+buffer, bias block and sequencer are not drawn.
 
 .. image:: pixel_core_layout.png
 
@@ -126,11 +137,3 @@ What is not met
 - Injection at ss and ff. The row takes the injected charge from the extracted Cinj at typical, so at a cap
   corner it measures the minimum 1 x 1 um cap_mim_m3_1 against its typical value, which the kit moves by -25 %
   and +31 %. The design notes record the analysis and three attempts. The row stays in ``signoff/pending``.
-- The 30,000 e- case over 30 mismatch samples at ss (a row of the project's own). One of the first five samples
-  settled in 810 ns after a 3000 e- hit and left 9.96 mV after 30,000 e-, against 5 mV. The row stands in
-  ``signoff/pending``.
-- Recovery of the other pixels after a 100,000 e- hit (a row of the project's own, at most 1 mV). They move by
-  1.88, 0.17 and 3.59 mV at tt, ss and ff on the extracted core. The row stands in ``signoff/pending``.
-- The stretch ENC of 50 e-. The frozen reset noise alone is about 52 e- in the model and 70 e- in the noise
-  bench. It is set by the soft reset's pair and mirror against Cf, close to 2nkT·Cf, and cannot be lowered below
-  50 e- with the specified Cf near 6 fF.

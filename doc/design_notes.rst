@@ -154,6 +154,53 @@ Layout of the resized soft reset
 - DRC (Magic and KLayout) and LVS pass, the capm check finds no edge under a capm, and the gain at ss on the
   extracted core is 129.5 mV/fC (130.3 before).
 
+Tail cascode
+------------
+
+The RST switch MS1 joined the tail node T to the pair's common source Z in reset. The drawn core put 4.6 fF of
+wiring on T (1.9 fF to VSS, 1.25 fF to VBRST, the rest to VDD, OUT and RSTB), because T runs from the tail below
+the rows up to the cluster. Above about 2gm/C that capacitance holds Z still, MB's direct half of the pair current
+into IN fades, and the whole signal passes the mirror pole at MIR. The stability bench's wire loads had nothing on
+T, TMID, NN, SAMPLEB or TP_LO, so it overstated the margin. With the extraction's T wiring in
+``spice/pixel_wired.spice`` the soft-reset margin was 45.23, 48.32 and 41.32 degrees at tt, ss and ff, and 39.14
+degrees for the worst of 30 samples at ff (stability bench, commit 9a6d34b). The wire_loads row now compares
+every inner net of the extraction, IN and OUT with the lumped loads, so a net that the loads miss fails it.
+
+- MS1 is now a cascode: nfet_01v8_lvt of 1/0.5 with its gate on VBRST. It holds T at 107, 122 and 139 mV at ss,
+  tt and ff, so the tail stays saturated, and Z sees T through the cascode's gain. MC1 already
+  clamps Z to VDD out of reset, and it now also carries the tail current there, so the steering device MS2 and
+  the RSTB inverter are gone and T stays at its level in both phases. The plan's steering pair (architecture,
+  section Soft reset) joins T to Z in reset, which holds the margin only while T's wiring is small against Z's,
+  and a tail drawn away from the pair does not allow that.
+- MS1 as an lvt device of 0.42/0.15 on VBRST held T at only 16 mV at ss, and a regular one of 2/0.5 at 55 mV,
+  because such a short device is hardly stronger than the long tail at the same gate voltage, so the tail's top
+  units left saturation. At 2/1 (lvt) T was 140 mV at
+  ss and the margin at ff 53.9 degrees, against 54.9 at 1/0.5, because the wider drain loads Z.
+- The cascode kept the pixel's tail at T = 0.1 V while the bias replica's stack sat at VBRST, so the tail fell
+  by about 4 % (9.18 to 8.86 nA at ss). Each of the replica's eight stacks now has its own copy of MS1, and the
+  startup bench's tail probe has one too.
+- The overload row over 30 samples at ss then failed in one sample (5.46 mV, three more samples above 4.8 mV).
+  Before the cascode, Z and T together carried about 8 fF, and when MA's gate returned from VREF to an
+  overloaded OUT at the end of PRESET, MA charged them from MIR and M8 pumped that charge into IN. After a
+  100,000 e- hit M8 peaked at 29 nA before the cascode and at 14 nA with it (large-hit bench at tt, extracted
+  core, currents saved in a copy of the deck outside CI). The tail's drain also sat near 0.9 V then, which
+  gave about 3.5 % more current than at the replica's level. The soft reset reference's ladder went from 8 x 80 um to 8 x 76 um, which brings the tail to 9.99, 10.54 and
+  11.22 nA at ss, tt and ff (startup bench), within 12 % of 10 nA, and the worst of the 30 samples to 3.37 mV
+  (``signoff sim signoff/issapix.toml recovery --corner ss``, all 30 samples).
+- The soft-reset margin is now 56.10, 57.19 and 54.26 degrees at tt, ss and ff, and at least 52.95 degrees over
+  30 samples at ff (stability bench with the extraction's loads). The plan's nominal target of 52 degrees at ff
+  is met.
+- On the extracted core the ENC at tt is 69.1 e- (frozen reset term 63.9 e-, series term 24.9 e-), against
+  74.7 e- before. A 3000 e- hit settles to 1 mV in 523, 537 and 506 ns at tt, ss and ff (466.9 ns at ss before),
+  so the plan's 450 ns at ss is missed by more than before, because the charge pumped from Z's wiring no longer
+  helps the first slew. Four presets bump VG by 11.76, 11.95 and 11.48 mV (11.35 mV at ss before).
+- A 100,000 e- hit leaves its own pixel 742, 700 and 765 mV off in the next frame, and 0.61, 6.07 and 0.97 mV
+  off one frame later at tt, ss and ff (large-hit bench). Before the cascode the second figure was at most
+  1.51 mV. No row covers it, and the datasheet gives it.
+- Injection is 28.81 % at ss and 23.12 % at ff (28.80 and 23.26 % before), so the listed miss did not grow.
+- In the layout MS1 takes MS2's place beside MP1, its gate drops to VBRST on the low track that RSTB left, and
+  its source to T's middle track. The cell keeps its 39.85 x 40.28 um, and T's wiring is 4.0 fF, Z's 2.8 fF.
+
 Bias
 ----
 
@@ -206,8 +253,8 @@ Bias
   for about 14 % of that, which no resistor-based reference removes.
 - The follower is an lvt nfet so that the 0.5 uA source stays out of triode at ss. A 10 x 10 um MIM on its gate
   is needed because the loop rings at ff without it.
-- The VBRST diode is eight copies of the pixel's 2 x 2 tail, because a single unit and the 2 x 2 tail differ by
-  4 to 8 % over the corners.
+- The VBRST diode is eight copies of the pixel's 2 x 2 tail with its cascode, because a single unit and the
+  2 x 2 tail differ by 4 to 8 % over the corners.
 - The VZ replica now repeats MB (0.42/0.5) and the VG replica M7 (0.84/2), so VG spans 0.69 to 1.29 V over
   the corners instead of the plan's 0.80 to 1.46 V. The larger mirror takes about eight
   times the gate charge at every preset, so VG's MIM is two 29 x 29 um plates and its replica 32 units on a
@@ -438,14 +485,14 @@ MA's gate, so opening that port with FB still on OUT opens the soft-reset path a
 - In acquisition the 0.5 pF hold sets the crossover near 2 MHz, not the tens of MHz that the preamplifier
   alone would reach. The reset loop opened at OUT crosses near 30 MHz and the soft-reset path alone at 2 to
   4 MHz, and the latter sets pm_reset_deg at every corner.
-- The acquisition pixel needs a DC path for its operating point, so its tail sits on a tail-size diode at 50 pA
-  (as in the noise bench). At ff with the first clamps (L = 0.15) their 2 nA of leakage starved the pair and the
-  pixel latched with OUT at 1.90 V. The diode now also carries one replica of each clamp, whose drains sit one
-  diode up, because at the diode's own level they leak twice what the clamps do and pulled the pair's pole up to
-  the crossover (57.7 degrees at ff). The replicas must keep the clamps' size.
-- A 5 nA tail for the acquisition pixel gave 44 degrees at tt against 93 at 50 pA, because the soft-reset loop
-  then lands on the Cf loop's crossover. A low-pass on the gate-select port was tried as a way to keep the pair
-  on and rejected, because its notch makes false unity crossings.
+- The acquisition pixel first took its operating point from its own soft reset, with the tail on a tail-size
+  diode at 50 pA. At ff with the first clamps (L = 0.15) their 2 nA of leakage starved the pair and the pixel
+  latched with OUT at 1.90 V, and a 5 nA tail put the soft-reset loop on the Cf loop's crossover (44 degrees at
+  tt). With the tail cascode, one of 30 samples put OUT 0.106 V from VREF through the 50 pA pair's offset, which
+  the bench refuses as a lost operating point. The acquisition pixel now sits in its acquisition state (RST low)
+  and a DC servo on IN (1 uS behind a 1e6 s low-pass) sets OUT to VREF. It adds under 1e-5 to the loop gain at
+  1 kHz, and the acquisition margin is 92.30, 99.22 and 90.22 degrees at tt, ss and ff (92.42, 98.43 and 90.34
+  with the old fixture).
 - With the first estimates (1 fF on Z and on MIR) the soft-reset path had 57.3, 60.8 and 53.5 degrees at tt, ss
   and ff, and with twice them 54.9, 58.5 and 51.0 degrees. The first-cut notes gave 60 to 63 degrees for this
   loop from a single-injection run without the wire loads.
@@ -541,109 +588,25 @@ Crossings
 
 ``make crossings`` runs the shortest benches once at ten crossings of the ranges, from
 ``crossings/crossings.toml`` (kept out of ``signoff/``, so CI does not run it), with the pixel core extracted.
-Passives are typical unless the name says otherwise. The last whole run was made on the drawn release, before
-the soft reset was resized, and ``make crossings`` was not run again on the resized soft reset. Its table below
-and ``crossings/results.md`` therefore describe the drawn release. On the resized soft reset only the stability
-bench (ss_rc_low, tt_rc_low, ff_hot_low, ss_cold_high: 47.21, 49.25, 54.46 and 51.86 degrees) and the startup
-bench (all ten crossings, 3.75 to 6.78 us, tails of 7.65 to 12.89 nA) were run at the crossings. The drawn
-release's run gave (``crossings/results.md``):
+Passives are typical unless the name says otherwise. Its table is ``crossings/results.md``, from the run of the
+cascoded soft reset (circuits of commit b6c6556, 11 minutes on 8 cores with another run beside it). Every row
+is met at every crossing except these:
 
-.. list-table::
-   :header-rows: 1
+- Injection at the two cap corners (23.12 % at ss_rc_low, 29.12 % at ff_rc_high), which is design review R7.
+- The 30,000 e- case at ff_rc_high (9.64 mV against 5 mV; 14.75 mV before the cascode). At ff, 85 C and 1.98 V
+  with cap high, Cf is 31 % large, so the soft reset has the most charge to return, and it has not finished the
+  slew when RST falls. The next worst crossing is ff_hot_low at 2.48 mV.
+- The other pixels after 100,000 e- at ff_rc_high (1.20 mV against 1 mV; 0.86 mV before the cascode). With the
+  shared lines saved at ff, VREF sits 0.76 mV high at the end of the reset after the hit, because the hit pixel's
+  gate select dumps MA's gate charge from the overloaded OUT into VREF at PRESET and VREF recovers through its
+  290 kohm and 1.8 pF filter. The neighbours follow VREF. Before the cascode the VCASP disturbance (-1.47 mV at
+  the end of the reset, -0.85 mV now) pulled them the other way, so the two terms partly cancelled. The fix
+  belongs to VREF's filter in the bias block and was not made.
 
-   * - crossing
-     - gain (mV/fC)
-     - INL (%)
-     - recovery (mV)
-     - overload (mV)
-     - injection (%)
-     - pm acq / reset (degrees)
-     - start-up (us)
-   * - ss, -20 C, 1.98 V
-     - 160.9
-     - 0.152
-     - 0.011
-     - 0.080
-     - 0.04
-     - 93.1 / 52.2
-     - 4.28
-   * - ss, 85 C, 1.62 V
-     - 156.1
-     -
-     - 0.075
-     - 0.600
-     -
-     - 95.5 / 52.6
-     - 5.13
-   * - ff, 85 C, 1.62 V
-     - 158.4
-     -
-     - 0.122
-     - 0.688
-     -
-     - 92.2 / 54.7
-     - 4.69
-   * - ff, -20 C, 1.98 V
-     - 160.8
-     -
-     - 0.035
-     - 0.438
-     -
-     - 90.5 / 53.7
-     - 4.20
-   * - ss, res/cap low
-     - 194.2
-     - 0.106
-     - 0.021
-     - 0.199
-     - 23.24 (missed)
-     - 98.7 / 45.8
-     - 4.90
-   * - ff, res/cap high
-     - 131.5
-     - 0.167
-     - 0.022
-     - 0.042
-     - 28.76 (missed)
-     - 90.2 / 59.9
-     - 5.51
-   * - tt, res/cap high
-     - 130.9
-     -
-     - 0.045
-     - 0.828
-     -
-     - 92.4 / 58.1
-     - 5.10
-   * - tt, res/cap low
-     - 197.0
-     -
-     - 0.188
-     - 0.375
-     -
-     - 92.5 / 46.7
-     - 3.96
-   * - sf, -20 C, 1.62 V
-     - 160.3
-     - 0.065
-     - 0.017
-     - 0.312
-     - 0.15
-     - 98.1 / 53.7
-     - 5.21
-   * - fs, 85 C, 1.62 V
-     - 155.3
-     -
-     - 0.088
-     - 1.016
-     -
-     - 93.0 / 52.9
-     - 4.82
-
-Every row is met at every crossing but injection at the two cap corners, which is design review R7. The soft
-reset's margin is lowest with cap low (45.8 degrees at ss, 46.7 at tt), because the smaller Cf raises the loop's
-crossover. The first run of the crossings, on the first cut, gave a gain of at least 138.1 mV/fC, INL of at most
-0.37 %, recovery of at most 0.23 mV and start-up of at most 3.65 us on VBN alone, and the 30,000 e- case failed
-at ff with res/cap high (5.46 mV) and moved every pixel 3.7 mV at fs, 85 C, 1.62 V. A run on the first drawn core
-failed the 30,000 e- case at all ten crossings (16 to 232 mV), which the soft-reset cluster of the layout fixed.
-The start-up bench and the stability bench do not use the extracted core.
+The lowest soft-reset margin is 51.29 degrees at ss_rc_low, where the small Cf raises the loop's crossover (45.77
+on the drawn release). Over 30 samples at each of ss_rc_low and tt_rc_low (``make mismatch``) the margin is at
+least 49.37 degrees (45.07 before the cascode), and the clearing current spreads by 14.4 % at ss (7.51 to
+12.71 nA) and 11.2 % at ff. The start-up takes at most 5.63 us (ff_rc_high), the gain is at least 131.3 mV/fC
+(tt_rc_high) and the INL at most 0.82 % (ss_rc_low, 0.62 % before the cascode, whose pad pedestal sat 7 mV
+higher there). The start-up bench and the stability bench do not use the
+extracted core.

@@ -235,3 +235,8 @@ design notes (Soft reset over mismatch), each with its run.
        tail and mirror sized for matching.
      - startup bench (tail current at every corner); overload_recovery_spread row; ``make mismatch`` (clearing
        current over 30 samples at ss and ff), recorded in the design notes.
+   * - T
+     - 4.6 fF of drawn wiring on the tail node T held Z still in reset: 41.3 degrees at ff.
+     - soft-reset row missed at ff
+     - An lvt cascode on VBRST between T and Z.
+     - stability bench; wire_loads row.

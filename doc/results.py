@@ -17,7 +17,7 @@ SOURCES = {
     "gain": "extraction", "linearity": "extraction", "recovery": "extraction", "injection": "extraction",
     "channel": "extraction", "noise": "extraction", "noise_schematic": "schematic", "stability": "schematic",
     "startup": "schematic", "model": "model against extraction", "sequencer": "RTL in Icarus",
-    "flow": "routed sequencer",
+    "flow": "routed sequencer", "large_hit": "extraction", "wire_loads": "extraction against wire loads",
 }
 
 MODEL_FIGURES = [
