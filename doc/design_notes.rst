@@ -496,12 +496,13 @@ MA's gate, so opening that port with FB still on OUT opens the soft-reset path a
 - With the first estimates (1 fF on Z and on MIR) the soft-reset path had 57.3, 60.8 and 53.5 degrees at tt, ss
   and ff, and with twice them 54.9, 58.5 and 51.0 degrees. The first-cut notes gave 60 to 63 degrees for this
   loop from a single-injection run without the wire loads.
-- The bench's wire loads now come from the extraction of the drawn core (3.0 fF on Z, 3.3 fF on MIR, 3.4 fF on
-  MA's gate, 17.5 fF on OUT, 8.2 fF on NP), and the soft-reset path has 53.0, 57.1 and 47.9 degrees at tt, ss and
-  ff. With twice the Z and MIR wiring (``--at zmir_load=2``, run once outside CI) it has 48.7, 52.8 and 43.3
-  degrees, so at ff the loop does not keep 45 degrees against a doubling of that wiring. The loop works on
+- On the drawn release the bench's wire loads came from its extraction (3.0 fF on Z, 3.3 fF on MIR, 3.4 fF on
+  MA's gate, 17.5 fF on OUT, 8.2 fF on NP), and the soft-reset path had 53.0, 57.1 and 47.9 degrees at tt, ss and
+  ff. With twice the Z and MIR wiring (``--at zmir_load=2``, run once outside CI) it had 48.7, 52.8 and 43.3
+  degrees, so at ff the loop did not keep 45 degrees against a doubling of that wiring. The loop works on
   10 nA, so its internal poles (the mirror gate and Z at a few femtofarads) sit within a factor of two or three
-  of its 4 MHz crossover, and the layout keeps those nets short for that reason.
+  of its crossover, and the layout keeps those nets short for that reason. Those loads missed the tail node T
+  (section Tail cascode), and the wire_loads row now holds every inner net to the extraction.
 
 Injection row
 -------------
