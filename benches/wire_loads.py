@@ -1,20 +1,19 @@
-import ast
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
+import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 WIRED = ROOT / "spice" / "pixel_wired.spice"
 MARKER = "* pixel_core, extracted by Magic"
 COMPARED_PORTS = ("in", "out")
 
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15, "a": 1e-18}
-_NUMBER = r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-_VALUE = re.compile(r"(" + _NUMBER + r")(meg|mil|[tgkmunpfa])?(f)?")
-_TOKEN = re.compile(r"\s*(?:(" + _NUMBER + r")([a-z]*)|([a-z_][a-z0-9_]*)|([-+*/()]))")
+# measure.spice_number takes any trailing letters, as SPICE does, so a value is held to a scale and a farad first.
+_VALUE = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[tgkmunpfa])?f?")
+_NAME = re.compile(r"[a-z_][a-z0-9_]*")
 
 
 class WireLoadError(Exception):
@@ -25,64 +24,29 @@ class WireLoadError(Exception):
 
 def spice_value(text):
     """A plain SPICE number with an optional scale and an optional farad unit (0.37f, 2.2e-17, 4.6fF)."""
-    match = _VALUE.fullmatch(text.strip().lower())
-    if not match:
+    if not _VALUE.fullmatch(text.strip().lower()):
         raise WireLoadError(f"not a capacitance: {text}")
-    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
-
-
-def _arithmetic(node):
-    if isinstance(node, ast.Expression):
-        return _arithmetic(node.body)
-    if isinstance(node, ast.Constant) and isinstance(node.value, float):
-        return node.value
-    if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
-        value = _arithmetic(node.operand)
-        return -value if isinstance(node.op, ast.USub) else value
-    if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
-        left, right = _arithmetic(node.left), _arithmetic(node.right)
-        if isinstance(node.op, ast.Add):
-            return left + right
-        if isinstance(node.op, ast.Sub):
-            return left - right
-        if isinstance(node.op, ast.Mult):
-            return left * right
-        if right == 0:
-            raise WireLoadError("division by zero")
-        return left / right
-    raise WireLoadError("not plain arithmetic")
+    return measure.spice_number(text)
 
 
 def expression_value(text, parameters):
-    """A value or a braced expression of numbers, parameters and + - * / ( )."""
+    """A value, or a braced product of values and parameters such as {3.5f*zmir_load}."""
     text = text.strip()
     if not (text.startswith("{") and text.endswith("}")):
         return spice_value(text)
-    body = text[1:-1].lower()
-    pieces = []
-    position = 0
-    while body[position:].strip():
-        match = _TOKEN.match(body, position)
-        if not match:
-            raise WireLoadError(f"not an expression: {text}")
-        number, suffix, name, operator = match.groups()
-        if number is not None:
-            pieces.append(repr(spice_value(number + suffix)))
-        elif name is not None:
-            if name not in parameters:
-                raise WireLoadError(f"no parameter {name} in {text}")
-            pieces.append(f"({parameters[name]!r})")
+    value = 1.0
+    for factor in text[1:-1].lower().split("*"):
+        factor = factor.strip()
+        if _NAME.fullmatch(factor):
+            if factor not in parameters:
+                raise WireLoadError(f"no parameter {factor} in {text}")
+            value *= parameters[factor]
         else:
-            pieces.append(operator)
-        position = match.end()
-    try:
-        tree = ast.parse(" ".join(pieces), mode="eval")
-    except SyntaxError:
-        raise WireLoadError(f"not an expression: {text}") from None
-    try:
-        return _arithmetic(tree)
-    except WireLoadError as error:
-        raise WireLoadError(f"{text}: {error}") from None
+            try:
+                value *= spice_value(factor)
+            except WireLoadError:
+                raise WireLoadError(f"not a product of values and parameters: {text}") from None
+    return value
 
 
 def capacitance(text, parameters, where):

@@ -40,10 +40,10 @@ def test_values_with_scale_and_unit():
 
 def test_expression_with_parameter():
     assert wire_loads.expression_value("{3.5f*zmir_load}", {"zmir_load": 2.0}) == pytest.approx(7e-15)
-    assert wire_loads.expression_value("{ (1f + 2f) / 3 }", {}) == pytest.approx(1e-15)
+    assert wire_loads.expression_value("{ 2 * 1.5f }", {}) == pytest.approx(3e-15)
 
 
-@pytest.mark.parametrize("text", ["4.4x", "f", "1.2.3f", "{3.5f*}", "{3.5f**2}", "{2f"])
+@pytest.mark.parametrize("text", ["4.4x", "f", "1.2.3f", "1mil", "{3.5f*}", "{3.5f**2}", "{2f", "{1f+2f}"])
 def test_garbled_value_fails(text):
     with pytest.raises(WireLoadError):
         wire_loads.expression_value(text, {"zmir_load": 1.0})
