@@ -88,20 +88,21 @@ Overload and leakage
 --------------------
 
 The soft reset returns charge at its tail current, 10.0, 10.5 and 11.2 nA at ss, tt and ff (startup bench,
-schematic), so a hit larger than a few tens of thousands of electrons is not cleared within one 1 us reset phase.
-A 100,000 e- hit in one pixel leaves that pixel's next pedestal 742, 700 and 765 mV off at tt, ss and ff, and the
-one after that 0.61, 6.07 and 0.97 mV off (large-hit bench, extracted core). Over mismatch the clearing current
-spreads by 14.4 % (sigma over mean) at ss (``make mismatch``, schematic), so the hit that one pixel in a thousand
-clears within a frame is smaller than the nominal figures below. A column read after one that holds a hit of some
-tens of thousands of electrons reads low in the same readout window, because the follower cannot pull the 10 pF
-pad down within the precharge cycle. The neighbour figures are held pedestals at the holds, not pad readings.
-Leakage above the specification's 10 pA drifts OUT upward during acquisition at a rate of I/Cf. The model gives
-both limits at each corner from its block parameters: the largest hit that the reset clears before the next sample
-(the slew current times the 0.9 us after PRESET, less the settling to the recovery limit), and the largest leakage
-at which the drift and a 3000 e- full-scale hit together stay below the cascode ceiling. The ceiling is the OUT
-level where the incremental charge gain has fallen by 1 %. The model's table above gives the figures. The recovery
-bench's 30,000 e- case is cleared at every corner (overload_recovery row), which agrees with the model's limit of
-47,300 e- at ss.
+schematic, in the run of the results table), so a hit larger than a few tens of thousands of electrons is not
+cleared within one 1 us reset phase. A 100,000 e- hit in one pixel leaves that pixel's next pedestal 742, 700 and
+765 mV off at tt, ss and ff, and the one after that 0.61, 6.07 and 0.97 mV off (large-hit bench, extracted core,
+the same run). Over mismatch the clearing current spreads by 14.4 % (sigma over mean) at ss (``make mismatch``,
+schematic, on the circuits of commit b6c6556), so the hit that one pixel in a thousand clears within a frame is
+smaller than the nominal figures below. A column read after one that holds a hit of some tens of thousands of
+electrons reads low in the same readout window, because the follower cannot pull the 10 pF pad down within the
+precharge cycle. The neighbour figures are held pedestals at the holds, not pad readings. Leakage above the
+specification's 10 pA drifts OUT upward during acquisition at a rate of I/Cf. The model gives both limits at each
+corner from its block parameters: the largest hit that the reset clears before the next sample (the slew current
+times the 0.9 us after PRESET, less the settling to the recovery limit), and the largest leakage at which the
+drift and a 3000 e- full-scale hit together stay below the cascode ceiling. The ceiling is the OUT level where the
+incremental charge gain has fallen by 1 %. The model's table above gives the figures. The recovery bench's 30,000
+e- case is cleared at every corner (overload_recovery row), which agrees with the model's limit of 47,300 e- at
+ss.
 
 Model sweeps
 ------------
@@ -136,4 +137,11 @@ What is not met
 
 - Injection at ss and ff. The row takes the injected charge from the extracted Cinj at typical, so at a cap
   corner it measures the minimum 1 x 1 um cap_mim_m3_1 against its typical value, which the kit moves by -25 %
-  and +31 %. The design notes record the analysis and three attempts. The row stays in ``signoff/pending``.
+  and +31 %. The design notes record the analysis and three attempts. The row stays in ``signoff/pending``, and
+  so does the same row at the crossings ss_rc_low and ff_rc_high (23.12 and 29.12 %, ``make crossings``).
+- The 30,000 e- case at the crossing ff_rc_high: 9.64 mV against 5 mV (``make crossings``, extracted core, on the
+  circuits of commit b6c6556). With cap high the soft reset has the most charge to return and has not finished
+  its slew when RST falls.
+- The other pixels after a 100,000 e- hit at the crossing ff_rc_high: 1.20 mV against 1 mV (the same run). The
+  hit pixel's gate select dumps MA's gate charge into VREF at PRESET, and VREF is still 0.76 mV high when RST
+  falls.

@@ -188,7 +188,8 @@ every inner net of the extraction, IN and OUT with the lumped loads, so a net th
   11.22 nA at ss, tt and ff (startup bench), within 12 % of 10 nA, and the worst of the 30 samples to 3.37 mV
   (``signoff sim signoff/issapix.toml recovery --corner ss``, all 30 samples).
 - The soft-reset margin is now 56.10, 57.19 and 54.26 degrees at tt, ss and ff, and at least 52.95 degrees over
-  30 samples at ff (stability bench with the extraction's loads). The plan's nominal target of 52 degrees at ff
+  30 samples at ff (stability bench with the extraction's loads, in the CI run of commit 7163ed9, which gave
+  every figure of this and the next two items). The plan's nominal target of 52 degrees at ff
   is met.
 - On the extracted core the ENC at tt is 69.1 e- (frozen reset term 63.9 e-, series term 24.9 e-), against
   74.7 e- before. A 3000 e- hit settles to 1 mV in 523, 537 and 506 ns at tt, ss and ff (466.9 ns at ss before),
@@ -603,6 +604,8 @@ is met at every crossing except these:
   290 kohm and 1.8 pF filter. The neighbours follow VREF. Before the cascode the VCASP disturbance (-1.47 mV at
   the end of the reset, -0.85 mV now) pulled them the other way, so the two terms partly cancelled. The fix
   belongs to VREF's filter in the bias block and was not made.
+
+The three misses stand in ``signoff/pending`` under the configuration's name, crossings.
 
 The lowest soft-reset margin is 51.29 degrees at ss_rc_low, where the small Cf raises the loop's crossover (45.77
 on the drawn release). Over 30 samples at each of ss_rc_low and tt_rc_low (``make mismatch``) the margin is at

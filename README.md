@@ -53,14 +53,16 @@ The main figures of that run, tt / ss / ff, from the extracted core unless the s
 | soft-reset tail | | 10.54 / 9.99 / 11.22 nA | startup bench, schematic |
 | 3000 e- reset settling to 1 mV | | 523 / 537 / 506 ns | recovery bench |
 
-`signoff run signoff/issapix.toml` ends `SIGNOFF OPEN`, with only the injection row in `signoff/pending`, and its
+`signoff run signoff/issapix.toml` ends `SIGNOFF OPEN`, with the injection row as its only open item, and its
 three planted faults (the schematic's Cf, the pad follower's threshold flavour and the sequencer's mode decode)
-are caught. The injection row is recorded as out of reach with three attempts, so `signoff run
-signoff/issapix.toml --release` accepts it; the release run was not made on this revision. `signoff run
-signoff/pixel_core.toml` gives `SIGNOFF PASS`: the drawn core (39.85 x 40.28 um, 40 um pitch) has zero DRC errors
-in Magic and in the kit's KLayout deck, matches its schematic in netgen, meets the gain row as extracted, and its
-planted layout fault is caught. The ENC is an estimate from `.noise`, because ngspice has no periodic noise
-analysis and its devices are silent in a transient.
+are caught. `signoff/pending` also lists three rows of the crossings (`make crossings`, outside CI): injection at
+the two cap corners, and the 30,000 e- case (9.64 mV) and the neighbours after 100,000 e- (1.20 mV) at ff_rc_high.
+The injection row is recorded as out of reach with three attempts. `signoff run signoff/issapix.toml --release` on the
+benches of commit d05592f ends `SIGNOFF OPEN` with that row as its only open item, so the release is not signed off. `signoff
+run signoff/pixel_core.toml` gives `SIGNOFF PASS`: the drawn core (39.85 x 40.28 um, 40 um pitch) has zero DRC
+errors in Magic and in the kit's KLayout deck, matches its schematic in netgen, meets the gain row as extracted,
+and its planted layout fault is caught. The ENC is an estimate from `.noise`, because ngspice has no periodic
+noise analysis and its devices are silent in a transient.
 
 ## Setting up and running
 
