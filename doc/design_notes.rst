@@ -180,13 +180,13 @@ every inner net of the extraction, IN and OUT with the lumped loads, so a net th
   by about 4 % (9.18 to 8.86 nA at ss). Each of the replica's eight stacks now has its own copy of MS1, and the
   startup bench's tail probe has one too.
 - The overload row over 30 samples at ss then failed in one sample (5.46 mV, three more samples above 4.8 mV).
-  Before the cascode, Z and T together carried about 8 fF, and when MA's gate returned from VREF to an
-  overloaded OUT at the end of PRESET, MA charged them from MIR and M8 pumped that charge into IN. After a
-  100,000 e- hit M8 peaked at 29 nA before the cascode and at 14 nA with it (large-hit bench at tt, extracted
-  core, currents saved in a copy of the deck outside CI). The tail's drain also sat near 0.9 V then, which
-  gave about 3.5 % more current than at the replica's level. The soft reset reference's ladder went from 8 x 80 um to 8 x 76 um, which brings the tail to 9.99, 10.54 and
-  11.22 nA at ss, tt and ff (startup bench), within 12 % of 10 nA, and the worst of the 30 samples to 3.37 mV
-  (``signoff sim signoff/issapix.toml recovery --corner ss``, all 30 samples).
+  Before the cascode, Z and T together carried about 8 fF, and when MA's gate returned from VREF to an overloaded
+  OUT at the end of PRESET, MA charged them from MIR and M8 pumped that charge into IN. After a 100,000 e- hit M8
+  peaked at 29 nA before the cascode and at 14 nA with it (large-hit bench at tt, extracted core, currents saved
+  in a copy of the deck outside CI). The tail's drain also sat near 0.9 V then, which gave about 3.5 % more
+  current than at the replica's level. The soft reset reference's ladder went from 8 x 80 um to 8 x 76 um, which
+  brings the tail to 9.99, 10.54 and 11.22 nA at ss, tt and ff (startup bench), within 12 % of 10 nA, and the
+  worst of the 30 samples to 3.37 mV (``signoff sim signoff/issapix.toml recovery --corner ss``, all 30 samples).
 - The soft-reset margin is now 56.10, 57.19 and 54.26 degrees at tt, ss and ff, and at least 52.95 degrees over
   30 samples at ff (stability bench with the extraction's loads, in the CI run of commit 7163ed9, which gave
   every figure of this and the next two items). The plan's nominal target of 52 degrees at ff
@@ -597,7 +597,8 @@ is met at every crossing except these:
 - Injection at the two cap corners (23.12 % at ss_rc_low, 29.12 % at ff_rc_high), which is design review R7.
 - The 30,000 e- case at ff_rc_high (9.64 mV against 5 mV; 14.75 mV before the cascode). At ff, 85 C and 1.98 V
   with cap high, Cf is 31 % large, so the soft reset has the most charge to return, and it has not finished the
-  slew when RST falls. The next worst crossing is ff_hot_low at 2.48 mV.
+  slew when RST falls. The next worst crossing is ff_hot_low at 2.48 mV. No attempt at this case was
+  made in this revision.
 - The other pixels after 100,000 e- at ff_rc_high (1.20 mV against 1 mV; 0.86 mV before the cascode). With the
   shared lines saved at ff, VREF sits 0.76 mV high at the end of the reset after the hit, because the hit pixel's
   gate select dumps MA's gate charge from the overloaded OUT into VREF at PRESET and VREF recovers through its

@@ -57,12 +57,12 @@ The main figures of that run, tt / ss / ff, from the extracted core unless the s
 three planted faults (the schematic's Cf, the pad follower's threshold flavour and the sequencer's mode decode)
 are caught. `signoff/pending` also lists three rows of the crossings (`make crossings`, outside CI): injection at
 the two cap corners, and the 30,000 e- case (9.64 mV) and the neighbours after 100,000 e- (1.20 mV) at ff_rc_high.
-The injection row is recorded as out of reach with three attempts. `signoff run signoff/issapix.toml --release` on the
-benches of commit d05592f ends `SIGNOFF OPEN` with that row as its only open item, so the release is not signed off. `signoff
-run signoff/pixel_core.toml` gives `SIGNOFF PASS`: the drawn core (39.85 x 40.28 um, 40 um pitch) has zero DRC
-errors in Magic and in the kit's KLayout deck, matches its schematic in netgen, meets the gain row as extracted,
-and its planted layout fault is caught. The ENC is an estimate from `.noise`, because ngspice has no periodic
-noise analysis and its devices are silent in a transient.
+The injection row is recorded as out of reach with three attempts. `signoff run signoff/issapix.toml --release` on
+the benches of commit d05592f ends `SIGNOFF OPEN` with that row as its only open item, so the release is not
+signed off. `signoff run signoff/pixel_core.toml` gives `SIGNOFF PASS`: the drawn core (39.85 x 40.28 um, 40 um
+pitch) has zero DRC errors in Magic and in the kit's KLayout deck, matches its schematic in netgen, meets the gain
+row as extracted, and its planted layout fault is caught. The ENC is an estimate from `.noise`, because ngspice
+has no periodic noise analysis and its devices are silent in a transient.
 
 ## Setting up and running
 
@@ -82,12 +82,12 @@ configuration in `signoff/`):
 
     make test
 
-CI runs `.ci/run`, which installs what it uses and then runs `make test`. On a clean clone of commit 7163ed9 with
-an empty HOME and `../shared` beside it, it took 736 s of wall time on 8 cores: pytest 290 passed, the capm check
+CI runs `.ci/run`, which installs what it uses and then runs `make test`. On a clean clone of commit 2d7d3b6 with
+an empty HOME and `../shared` beside it, it took 626 s of wall time on 8 cores: pytest 292 passed, the capm check
 found no edge under a capm, `signoff run signoff/issapix.toml` ended `SIGNOFF OPEN` (lock passed, faults 3 of 3,
-only the injection row open) and `signoff run signoff/pixel_core.toml` `SIGNOFF PASS`. The later commits change
-only documents and the datasheet's generated tables and plots. A clone with no `../shared/lock` beside it reports
-the lock check as not applicable. `signoff lock` in the project passes.
+only the injection row open) and `signoff run signoff/pixel_core.toml` `SIGNOFF PASS`. Its figures equal those of
+the datasheet's run (7163ed9) in every row. The later commits change only documents. A clone with no
+`../shared/lock` beside it reports the lock check as not applicable. `signoff lock` in the project passes.
 
 The layout is built by `make layout` (into `build/gds/`), its picture by `make layout-picture` (KLayout's Python
 module in `$PYTHON_EXE`), and the crossings by `make crossings`, which took 11 minutes on 8 cores. `make mismatch`
